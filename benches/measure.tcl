@@ -1,0 +1,216 @@
+# figures from the tables that the decks write with wrdata
+# usage: tclsh benches/measure.tcl KIND FILE ARGS...
+
+namespace eval measure {}
+
+# wrdata table with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "table $path has no rows"
+    }
+    set names [string tolower [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "table $path, line $row: [llength $line] values for [llength $names] names"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "table $path, line $row: '$value' is no number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    set name [string tolower $name]
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# samples of a column inside a time window, as {times values}
+proc measure::window {times values from to} {
+    set inside_times {}
+    set inside_values {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend inside_times $time
+            lappend inside_values $value
+        }
+    }
+    set slack [expr {1e-3 * ($to - $from)}]
+    if {[llength $inside_times] < 2 || [lindex $times 0] > $from + $slack || [lindex $times end] < $to - $slack} {
+        error "the window $from to $to is not inside the record"
+    }
+    return [list $inside_times $inside_values]
+}
+
+proc measure::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc measure::peak_to_peak {values} {
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# amplitude of one frequency over a window, mean removed, trapezoidal integration
+proc measure::tone {times values frequency} {
+    set offset [mean $values]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        set value [expr {$value - $offset}]
+        set cosine [expr {$value * cos($omega * $time)}]
+        set sine [expr {$value * sin($omega * $time)}]
+        if {$previous_time ne {}} {
+            set step [expr {$time - $previous_time}]
+            set in_phase [expr {$in_phase + 0.5 * $step * ($cosine + $previous_cosine)}]
+            set quadrature [expr {$quadrature + 0.5 * $step * ($sine + $previous_sine)}]
+        }
+        set previous_time $time
+        set previous_cosine $cosine
+        set previous_sine $sine
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    return [expr {2 * hypot($in_phase, $quadrature) / $span}]
+}
+
+proc measure::db {ratio} {
+    if {$ratio <= 0} {
+        error "no level in dB for a ratio of $ratio"
+    }
+    return [expr {20 * log10($ratio)}]
+}
+
+# the smallest of named values, as {name value}
+proc measure::worst_low {named} {
+    if {[dict size $named] == 0} {
+        error "nothing to compare"
+    }
+    set worst {}
+    dict for {name value} $named {
+        if {$worst eq {} || $value < [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
+}
+
+# time after start until the record stays within band of its final value
+proc measure::settle_time {times values start band final} {
+    set last_out $start
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $band} {
+            set last_out $time
+        }
+    }
+    if {$last_out >= [lindex $times end]} {
+        error "the record never settles within $band"
+    }
+    return [expr {$last_out - $start}]
+}
+
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# commands, one for each kind of bench
+
+proc measure::echo {path from to frequency base_from base_to} {
+    set table [read_table $path]
+    set times [column $table time]
+    set pad [column $table v(pad)]
+    set out [column $table v(out)]
+    lassign [window $times $pad $from $to] window_times window_pad
+    lassign [window $times $out $from $to] - window_out
+    lassign [window $times $pad $base_from $base_to] - base_pad
+    set gain [expr {[tone $window_times $window_out $frequency] / [tone $window_times $window_pad $frequency]}]
+    figure echo_gain_db [db $gain]
+    figure echo_pad_mv [expr {1e3 * [peak_to_peak $window_pad]}]
+    figure echo_out_mv [expr {1e3 * [peak_to_peak $window_out]}]
+    figure pad_dc_v [mean $base_pad]
+}
+
+proc measure::hd3 {path from to frequency} {
+    set table [read_table $path]
+    lassign [window [column $table time] [column $table v(out)] $from $to] times out
+    set first [tone $times $out $frequency]
+    set third [tone $times $out [expr {3 * $frequency}]]
+    figure out_vpp [peak_to_peak $out]
+    figure hd3_dbc [db [expr {$third / $first}]]
+}
+
+proc measure::settle {path start band} {
+    set table [read_table $path]
+    set times [column $table time]
+    set out [column $table v(out)]
+    set end [lindex $times end]
+    lassign [window $times $out [expr {$end - 0.1 * ($end - $start)}] $end] - tail
+    set settle [settle_time $times $out $start $band [mean $tail]]
+    figure settle_us [expr {1e6 * $settle}]
+}
+
+proc measure::psrr {path} {
+    set table [read_table $path]
+    set signal [lindex [column $table signal] 0]
+    set rejection [dict create]
+    foreach rail {vdd vdd5} {
+        set supply [lindex [column $table ${rail}_gain] 0]
+        dict set rejection $rail [db [expr {$signal / $supply}]]
+        figure psrr_${rail}_db [dict get $rejection $rail]
+    }
+    figure psrr_db [lindex [worst_low $rejection] 1]
+}
+
+# the kit gives an on nfet_g5v0d10v5 negative thermal noise, so its own term is
+# replaced by 4kT times its measured on-resistance wherever that is larger
+proc measure::noise {path temperature} {
+    set table [read_table $path]
+    set total [lindex [column $table total] 0]
+    set switch [lindex [column $table switch] 0]
+    set gain [lindex [column $table gain] 0]
+    set resistance [lindex [column $table ron] 0]
+    if {$total <= 0 || $gain <= 0 || $resistance <= 0} {
+        error "noise table $path holds a total, gain or on-resistance that is not positive"
+    }
+    set thermal [expr {4 * 1.380649e-23 * ($temperature + 273.15) * $resistance * $gain * $gain}]
+    set kept [expr {max($switch, $thermal)}]
+    set corrected [expr {$total - $switch + $kept}]
+    figure switch_ron_ohm $resistance
+    figure switch_nv [expr {1e9 * sqrt($kept) / $gain}]
+    figure switch_model_nv2 [expr {1e18 * $switch / ($gain * $gain)}]
+    figure input_nv [expr {1e9 * sqrt($corrected) / $gain}]
+}
+
+if {[info script] eq $::argv0} {
+    set kind [lindex $argv 0]
+    if {$kind ni {echo hd3 settle psrr noise}} {
+        puts stderr "measure.tcl: unknown kind '$kind'"
+        exit 2
+    }
+    if {[catch {measure::$kind {*}[lrange $argv 1 end]} message]} {
+        puts stderr "measure.tcl $kind: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,26 @@
+* clampreceiver channel
+
+.subckt clampreceiver pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 vss
+
+* receive path
+xdrv rx_en gate5 clamp vdd vdd5 vss gatedrv
+xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
+xamp lna_in out vin_ref vbp trim_a trim_b vdd vss lna
+
+* bias and trim
+xbias iref vbp vbp_dac vin_ref out_ref vdd vss biasgen
+xdac trim4 trim3 trim2 trim1 trim0 vbp_dac trim_a trim_b vdd vss trimdac
+xcmp out out_ref cmp_clk cmp_out vdd vss comparator
+
+* estimated wire loads between blocks
+cw_lna_in lna_in vss 15f
+cw_out out vss 40f
+cw_trim_a trim_a vss 20f
+cw_trim_b trim_b vss 20f
+cw_vin_ref vin_ref vss 30f
+cw_out_ref out_ref vss 30f
+cw_gate5 gate5 vss 10f
+
+.ends
+
+.include lna.spice

@@ -1,0 +1,176 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+set cases [file join $root tests cases]
+set scratch [file join [tcltest::temporaryDirectory] measure.[pid]]
+file mkdir $scratch
+
+# table of signals sampled every step from 0 to stop
+proc write_table {name names stop step body} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    set count [expr {int(round($stop / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set t [expr {$index * $step}]
+        puts $channel " [join [apply [list t $body] $t] {  }]"
+    }
+    close $channel
+    return $path
+}
+
+proc figures {script} {
+    set channel [open |[list tclsh [file join $::root benches measure.tcl] {*}$script 2>@1]]
+    set text [read $channel]
+    if {[catch {close $channel}]} {
+        return "failed: $text"
+    }
+    set found [dict create]
+    foreach {- name value} [regexp -all -inline {(\w+) = (\S+)} $text] {
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+set pi [expr {acos(-1)}]
+set omega [expr {2 * $pi * 3.5e6}]
+
+# known answers
+
+test tone-amplitude {a 0.1 V tone on a 0.5 V offset} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend times $t
+        lappend values [expr {0.5 + 0.1 * sin($omega * $t + 0.3) + 0.02 * sin(3 * $omega * $t)}]
+    }
+    lassign [measure::window $times $values 0 [expr {12 / 3.5e6}]] times values
+    list [near [measure::tone $times $values 3.5e6] 0.1 1e-3] [near [measure::tone $times $values 10.5e6] 0.02 1e-3]
+} -result {1 1}
+
+test echo-gain {out ten times pad gives 20 dB, and the reverse gives -20 dB} -body {
+    set path [write_table echo.txt {time v(pad) v(out)} 4e-6 1e-9 {
+        list $t [expr {0.036 + 0.01 * sin($::omega * $t)}] [expr {0.5 + 0.1 * sin($::omega * $t - 1.0)}]
+    }]
+    set forward [figures [list echo $path 1e-6 [expr {1e-6 + 8 / 3.5e6}] 3.5e6 0 0.5e-6]]
+    set reverse [write_table reverse.txt {time v(pad) v(out)} 4e-6 1e-9 {
+        list $t [expr {0.036 + 0.1 * sin($::omega * $t)}] [expr {0.5 + 0.01 * sin($::omega * $t)}]
+    }]
+    set backward [figures [list echo $reverse 1e-6 [expr {1e-6 + 8 / 3.5e6}] 3.5e6 0 0.5e-6]]
+    list [near [dict get $forward echo_gain_db] 20 0.02] [near [dict get $backward echo_gain_db] -20 0.02] \
+        [near [dict get $forward echo_out_mv] 200 1] [near [dict get $forward echo_pad_mv] 20 0.1] \
+        [near [dict get $forward pad_dc_v] 0.036 1e-3]
+} -result {1 1 1 1 1}
+
+test hd3-level {a third harmonic at one hundredth gives -40 dBc} -body {
+    set path [write_table hd3.txt {time v(out)} 4e-6 0.5e-9 {
+        list $t [expr {0.5 + 0.2 * sin($::omega * $t) + 0.002 * sin(3 * $::omega * $t + 0.5)}]
+    }]
+    set found [figures [list hd3 $path 1e-6 [expr {1e-6 + 8 / 3.5e6}] 3.5e6]]
+    list [near [dict get $found hd3_dbc] -40 0.05] [near [dict get $found out_vpp] 0.4 0.005]
+} -result {1 1}
+
+test settle-exponential {a 100 mV step settling with 1 us to 10 mV takes ln 10 us} -body {
+    set path [write_table settle.txt {time v(out)} 20e-6 10e-9 {
+        list $t [expr {$t < 1e-6 ? 0.6 : 0.5 + 0.1 * exp(-($t - 1e-6) / 1e-6)}]
+    }]
+    set found [figures [list settle $path 1e-6 0.01]]
+    near [dict get $found settle_us] [expr {log(10)}] 0.02
+} -result 1
+
+test settle-rising {a rising approach settles as a falling one} -body {
+    set path [write_table rising.txt {time v(out)} 20e-6 10e-9 {
+        list $t [expr {$t < 1e-6 ? 0.4 : 0.5 - 0.1 * exp(-($t - 1e-6) / 2e-6)}]
+    }]
+    set found [figures [list settle $path 1e-6 0.01]]
+    near [dict get $found settle_us] [expr {2 * log(10)}] 0.03
+} -result 1
+
+test psrr-worst-either-order {the worse rail is picked whichever it is} -body {
+    set first [file join $scratch psrr1.txt]
+    set channel [open $first w]
+    puts $channel " frequency signal vdd_gain vdd5_gain"
+    puts $channel " 3.5e6 10 0.1 0.2"
+    close $channel
+    set second [file join $scratch psrr2.txt]
+    set channel [open $second w]
+    puts $channel " frequency signal vdd_gain vdd5_gain"
+    puts $channel " 3.5e6 10 0.2 0.1"
+    close $channel
+    set one [figures [list psrr $first]]
+    set two [figures [list psrr $second]]
+    list [near [dict get $one psrr_db] 33.98 0.01] [near [dict get $two psrr_db] 33.98 0.01] \
+        [near [dict get $one psrr_vdd_db] 40 0.01] [near [dict get $two psrr_vdd5_db] 40 0.01]
+} -result {1 1 1 1}
+
+test worst-low-order {the smallest value wins in both orders} -body {
+    list [measure::worst_low {a 3 b 1}] [measure::worst_low {b 1 a 3}] [measure::worst_low {a -2 b 1}]
+} -result {{b 1} {b 1} {a -2}}
+
+test noise-negative-switch {a negative switch term is replaced by the thermal noise of its on-resistance} -body {
+    set path [file join $scratch noise.txt]
+    set channel [open $path w]
+    puts $channel " frequency total switch gain ron"
+    # 8 nV/rtHz at the input with a gain of 10, switch term -1e-17 V2/Hz at out
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] -1e-17 10 50"
+    close $channel
+    set found [figures [list noise $path 27]]
+    set thermal [expr {4 * 1.380649e-23 * 300.15 * 50}]
+    set expected [expr {1e9 * sqrt((8e-9) ** 2 + 1e-17 / 100 + $thermal)}]
+    list [near [dict get $found input_nv] $expected 0.01] [near [dict get $found switch_nv] [expr {1e9 * sqrt($thermal)}] 0.01]
+} -result {1 1}
+
+test noise-positive-switch {a positive switch term above the thermal estimate is kept} -body {
+    set path [file join $scratch noise2.txt]
+    set channel [open $path w]
+    puts $channel " frequency total switch gain ron"
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}] 10 1"
+    close $channel
+    near [dict get [figures [list noise $path 27]] input_nv] 8 0.01
+} -result 1
+
+# bad input must fail
+
+test missing-table {a missing table fails} -body {
+    figures [list echo [file join $scratch none.txt] 0 1e-6 3.5e6 0 1e-7]
+} -match glob -result {failed: *no table*}
+
+test garbled-table {a value that is no number fails} -body {
+    figures [list psrr [file join $cases garbled.txt]]
+} -match glob -result {failed: *no number*}
+
+test ragged-table {a row with a missing value fails} -body {
+    figures [list psrr [file join $cases ragged.txt]]
+} -match glob -result {failed: *values for*}
+
+test nan-table {ngspice's nan fails} -body {
+    figures [list noise [file join $cases nan.txt] 27]
+} -match glob -result {failed: *no number*}
+
+test window-outside {a window past the end of the record fails} -body {
+    set path [write_table short.txt {time v(out)} 1e-6 1e-9 {list $t 0.5}]
+    figures [list hd3 $path 0.5e-6 2e-6 3.5e6]
+} -match glob -result {failed: *not inside the record*}
+
+test missing-column {a table without the named column fails} -body {
+    set path [write_table nocolumn.txt {time v(pad)} 4e-6 1e-9 {list $t 0.5}]
+    figures [list echo $path 1e-6 2e-6 3.5e6 0 1e-7]
+} -match glob -result {failed: *no column v(out)*}
+
+test unknown-kind {an unknown kind fails} -body {
+    figures [list gain x.txt]
+} -match glob -result {failed: *unknown kind*}
+
+file delete -force $scratch
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+puts "measure: $passed passed, $failed failed"
+cleanupTests
+exit [expr {$failed > 0}]
