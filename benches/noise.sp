@@ -30,7 +30,7 @@ set wr_vecnames
 noise v(out) vsource lin 3 3.49meg 3.51meg 1
 ac lin 1 3.5meg 3.5meg
 let total = noise1.onoise_spectrum[1]
-let switch = noise1.onoise.m.xdut.xsw.xm1.msky130_fd_pr__nfet_g5v0d10v5[1]
+let switch = noise1.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 let gain = sqrt(noise1.onoise_spectrum[1] / noise1.inoise_spectrum[1])
 let ron = real((v(pad) - v(xdut.lna_in)) / ((v(source) - v(coupled)) / 200))
 wrdata noise.txt total switch gain ron

@@ -6,8 +6,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vdd5 vdd5 0 pwl(0 0 1u {vdd5})
 iiref vdd iref pwl(0 0 1u 10u)
 
-* receive, code 16, comparator idle
-vrx rx_drive 0 pwl(0 0 1u {vdd})
+* powered up in transmit, so the clamp sets the input; receive from 1.5 us, code 16, comparator idle
+vrx rx_drive 0 pwl(0 0 1.5u 0 1.502u {vdd})
 rrx rx_drive rx_en 100
 vtrim4 trim4_drive 0 pwl(0 0 1u {vdd})
 rtrim4 trim4_drive trim4 100

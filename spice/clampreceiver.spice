@@ -5,11 +5,11 @@
 * receive path
 xdrv rx_en gate5 clamp vdd vdd5 vss gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
-xamp lna_in out vin_ref vbp trim_a trim_b vdd vss lna
+xamp lna_in out vin_ref vbp vcas trim_a trim_b vdd vss lna
 
 * bias and trim
-xbias iref vbp vbp_dac vin_ref out_ref vdd vss biasgen
-xdac trim4 trim3 trim2 trim1 trim0 vbp_dac trim_a trim_b vdd vss trimdac
+xbias iref vbp vbp vin_ref out_ref vcas vdd vss biasgen
+xdac trim4 trim3 trim2 trim1 trim0 vbp trim_a trim_b vdd vss trimdac
 xcmp out out_ref cmp_clk cmp_out vdd vss comparator
 
 * estimated wire loads between blocks
@@ -20,6 +20,7 @@ cw_trim_b trim_b vss 20f
 cw_vin_ref vin_ref vss 30f
 cw_out_ref out_ref vss 30f
 cw_gate5 gate5 vss 10f
+cw_vcas vcas vss 10f
 
 .ends
 

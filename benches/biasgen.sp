@@ -1,0 +1,65 @@
+replica loop of the bias generator broken at its amplifier output, tian's two injections
+.include spice/clampreceiver.spice
+
+vdd vdd 0 {vdd}
+vdd5 vdd5 0 {vdd5}
+iiref vdd iref 10u
+
+* receive, code 16, comparator idle
+vrx rx_en 0 {vdd}
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vclk cmp_clk 0 0
+
+vsource source 0 0
+rsource source coupled 200
+ccouple coupled pad 1u
+
+* the channel as in clampreceiver, with vbp opened between biasgen's amplifier and its loads
+xdrv rx_en gate5 clamp vdd vdd5 0 gatedrv
+xsw pad lna_in vin_ref gate5 clamp vdd 0 trsw
+xamp lna_in out vin_ref vbp vcas trim_a trim_b vdd 0 lna
+xbias iref vbp_driver vbp vin_ref out_ref vcas vdd 0 biasgen
+xdac trim4 trim3 trim2 trim1 trim0 vbp trim_a trim_b vdd 0 trimdac
+xcmp out out_ref cmp_clk cmp_out vdd 0 comparator
+cw_lna_in lna_in 0 15f
+cw_out out 0 40f
+cw_trim_a trim_a 0 20f
+cw_trim_b trim_b 0 20f
+cw_vin_ref vin_ref 0 30f
+cw_out_ref out_ref 0 30f
+cw_gate5 gate5 0 10f
+cload out 0 10p
+ccmp cmp_out 0 5f
+
+* probe: series voltage from the driver to the loads, shunt current into the loads
+vprobe vbp_driver vbp dc 0 ac 1
+iprobe 0 vbp dc 0 ac 0
+
+.control
+save v(vbp) i(vprobe)
+ac dec 40 100 1g
+let v_voltage = v(vbp)
+let i_voltage = i(vprobe)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 1g
+let v_current = v(vbp)
+let i_current = i(vprobe)
+
+* return ratio, positive for negative feedback
+let t = -1/(1 - 1/(2*(ac1.i_voltage*v_current - ac1.v_voltage*i_current) - ac1.v_voltage - i_current))
+let t_db = db(t)
+let t_deg = 180/pi*cph(t)
+meas ac loop_gain_db find t_db at=100
+meas ac crossover when t_db = 0
+meas ac crossover_deg find t_deg at=crossover
+let pm_deg = 180 + crossover_deg
+let crossover_mhz = crossover/1e6
+echo "crossover_mhz = $&crossover_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end
