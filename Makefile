@@ -22,16 +22,30 @@ build/%.spice: cells/%.sch
 
 JOBS ?= $(shell nproc)
 
-# unit tests of the measurement code, then the whole sign-off
-test: netlists unit
+# the whole sign-off, then the unit tests of the measurement code
+test: netlists
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 build/unit.log
+	@$(MAKE) --no-print-directory unit
 
+UNIT_TESTS := tests/measure.test tests/trim.test
+
+# each file prints 'NAME: N passed, N failed' and exits 1 on a failure
 unit:
 	@mkdir -p build
-	tclsh tests/measure.test | tee build/unit.log
+	@status=0; for file in $(UNIT_TESTS); do \
+	    tclsh $$file > build/unit.$$(basename $$file .test).log 2>&1 || status=1; \
+	    grep -h ' passed, ' build/unit.$$(basename $$file .test).log || status=1; \
+	done; \
+	cat build/unit.*.log | awk '/ passed, .* failed$$/ { p += $$(NF-3); f += $$(NF-1) } END { print p " passed, " f " failed" }'; \
+	exit $$status
+
+# the channel at typical with the built-in element; figures, then the echo drawn to build/echo.png
+demo: netlists
+	signoff sim $(CONFIG) channel --corner tt --out build/demo
+	gnuplot -e "data='$$(find build/demo -name channel.txt | head -n 1)'; output='build/echo.png'" doc/echo.gp
+	@echo "echo drawn to build/echo.png"
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

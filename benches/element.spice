@@ -26,9 +26,10 @@ cmembrane stiffness water {2.04e-14 / referred}
 
 * water, ten wavelengths at 3.5 MHz
 * the thesis ends the line in an open, a perfect reflector, whose echo is about 80 mV at the pad
-* and clips the receiver; a partial reflector of the given coefficient is used instead
+* and clips the receiver; a partial reflector of the given coefficient is used instead, noiseless
+* because the element's own noise is not the channel's
 .param impedance = {2.191e6 * referred}
 twater water gnd reflector gnd z0={impedance} td=2.857u
-rreflector reflector gnd {impedance * (1 + reflection) / (1 - reflection)}
+rreflector reflector gnd {impedance * (1 + reflection) / (1 - reflection)} noisy=0
 
 .ends

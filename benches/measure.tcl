@@ -201,6 +201,15 @@ proc measure::noise {path temperature} {
     figure switch_nv [expr {1e9 * sqrt($kept) / $gain}]
     figure switch_model_nv2 [expr {1e18 * $switch / ($gain * $gain)}]
     figure input_nv [expr {1e9 * sqrt($corrected) / $gain}]
+
+    # the same channel with the element at the pad in place of the source
+    set element_total [lindex [column $table element_total] 0]
+    set element_switch [lindex [column $table element_switch] 0]
+    if {$element_total <= 0} {
+        error "noise table $path holds an element total that is not positive"
+    }
+    set element_corrected [expr {$element_total - $element_switch + max($element_switch, $thermal)}]
+    figure element_nv [expr {1e9 * sqrt($element_corrected) / $gain}]
 }
 
 if {[info script] eq $::argv0} {

@@ -1,5 +1,6 @@
 input noise at 3.5 MHz from a noiseless 200 ohm source, switch on
 .include spice/clampreceiver.spice
+.include benches/element.spice
 
 vdd vdd 0 {vdd}
 vdd5 vdd5 0 {vdd5}
@@ -16,8 +17,12 @@ vclk cmp_clk 0 0
 
 * the coupling capacitor keeps the source off the pad's own bias
 vsource source 0 dc 0 ac 1
-rsource source coupled 200 noisy=0
+rsource source coupled 1e12 noisy=0
 ccouple coupled pad 1u
+
+* the element at the pad, then the 200 ohm source
+xelement element_port 0 element
+relement pad element_port 1e-3 noisy=0
 
 xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
@@ -27,12 +32,22 @@ ccmp cmp_out 0 5f
 set sqrnoise
 set wr_singlescale
 set wr_vecnames
+
+* the element at the pad in place of the source
+alter rsource = 1e12
+alter relement = 1e-3
+noise v(out) vsource lin 3 3.49meg 3.51meg 1
+
+alter rsource = 200
+alter relement = 1e12
 noise v(out) vsource lin 3 3.49meg 3.51meg 1
 ac lin 1 3.5meg 3.5meg
-let total = noise1.onoise_spectrum[1]
-let switch = noise1.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
-let gain = sqrt(noise1.onoise_spectrum[1] / noise1.inoise_spectrum[1])
+let total = noise3.onoise_spectrum[1]
+let switch = noise3.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
+let gain = sqrt(noise3.onoise_spectrum[1] / noise3.inoise_spectrum[1])
 let ron = real((v(pad) - v(xdut.lna_in)) / ((v(source) - v(coupled)) / 200))
-wrdata noise.txt total switch gain ron
+let element_total = noise1.onoise_spectrum[1]
+let element_switch = noise1.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
+wrdata noise.txt total switch gain ron element_total element_switch
 .endc
 .end

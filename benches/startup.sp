@@ -6,8 +6,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vdd5 vdd5 0 pwl(0 0 1u {vdd5})
 iiref vdd iref pwl(0 0 1u 10u)
 
-* powered up in transmit, so the clamp sets the input; receive from 1.5 us, code 16, comparator idle
-vrx rx_drive 0 pwl(0 0 1.5u 0 1.502u {vdd})
+* powered up in transmit, so the clamp sets the input; receive 2 us after the ramp, once the gate5
+* on-level has charged, code 16, comparator idle
+vrx rx_drive 0 pwl(0 0 3u 0 3.002u {vdd})
 rrx rx_drive rx_en 100
 vtrim4 trim4_drive 0 pwl(0 0 1u {vdd})
 rtrim4 trim4_drive trim4 100

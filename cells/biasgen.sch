@@ -30,7 +30,7 @@ C {lab_pin.sym} 120 -630 0 1 {name=l5 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 80 -600 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 -570 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -600 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MN2 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MN2 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 320 -630 0 1 {name=l9 sig_type=std_logic lab=ota_tail}
 C {lab_pin.sym} 280 -600 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 320 -570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -600 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {5 uA ota tail} 360 -610 0 0 0.2 0.2 {}
+T {10 uA ota tail, slews vbp at 2 V/us at start-up} 360 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MP0 L=2 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -30,8 +30,15 @@ Start-up in receive waits for Rb
 
 Powered up with rx_en high, the clamp never closes, so the pad and lna_in reach vin_ref only through Rb
 (2 MOhm on about 2.5 pF), and out took 13.9 us to come within 10 mV of its final value at tt. The start-up
-bench now powers up in transmit, where the clamp sets lna_in, and enters receive 0.5 us after the ramp.
-A receive entered straight from power-up still takes the Rb time constant, which the datasheet states.
+bench was changed to power up in transmit, where the clamp sets lna_in, and to enter receive 0.5 us after
+the ramp. That met the 5 us limit at tt and ff_hot but took 9.1 us at ss_cold and 8.3 us at ss_hot, for
+two reasons. The bias generator's amplifier slewed vbp at 1 V/us from its 5 uA tail, so at ss_cold the
+amplifier turned on after the clamp had opened, and its pair's gate charge moved lna_in by 5 mV. Its tail
+is now 10 uA. And vlim, the gate5 on-level, was still charging from its weak source at ss_hot, so gate5
+rose 120 mV after the clamp opened and coupled 4 mV into lna_in. The bench now enters receive 2 us after
+the ramp, and out settles 2.1 us after the ramp at every corner. Receive must not be entered sooner than
+2 us after power-up, and a receive entered straight from power-up takes the Rb time constant, as the
+README states.
 
 Offset moved with the supply
 ----------------------------
@@ -88,4 +95,9 @@ Bench pulser
 The kit's pfet_20v0 gives a false current of about 4 uA per volt at the pad when off and stops the
 transient at turn-on, so the pull-up is two pfet_g5v0d10v5 in series, the lower one a cascode with its
 gate 5 V below the rail; one device alone leaks about 9 nA of gate-induced drain current with 8 V from
-drain to gate. The device models scale sizes by 1e-6, so widths are written in um without a suffix.
+drain to gate. The kit's nfet_20v0 stopped the transient with a time step too small as it turned off
+at ss_hot, so the pull-down is an nfet_g5v0d10v5 as well. The device models scale sizes by 1e-6, so
+widths are written in um without a suffix.
+The midpoint of the pull-up was first left floating. It stayed near 8 V after the pulse and discharged
+into the pad through the cascode, and out was still 10 to 11.5 mV from its baseline 1.5 us after the pulse
+at vdd5 = 4.5 V (pulse bench, tt). A 100 kOhm bleed to the cascode gate brings the worst case to 2.8 mV.

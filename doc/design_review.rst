@@ -85,8 +85,9 @@ and the limits it includes.
      - Code 16 leaves a residual of one unit, and a sign-only SAR can leave a full step. The comparator term
        must be taken at 3 sigma.
      - minor
-     - A fixed half unit on trim_b centres the residual. vbp_dac comes from the tail mirror, so the trim
-       scale tracks gm1.
+     - A fixed half unit on trim_b, and vbp_dac from the tail mirror so the trim scale tracks gm1. The
+       half unit was later found unable to centre a sign-only search (design notes), so the residual is
+       up to one step and the trimmed budget is 1.74 mV.
      - row offset_trimmed
    * - 12
      - The replica loop in biasgen is a feedback loop with no stability row, and one injection at out

@@ -117,23 +117,34 @@ test worst-low-order {the smallest value wins in both orders} -body {
 test noise-negative-switch {a negative switch term is replaced by the thermal noise of its on-resistance} -body {
     set path [file join $scratch noise.txt]
     set channel [open $path w]
-    puts $channel " frequency total switch gain ron"
-    # 8 nV/rtHz at the input with a gain of 10, switch term -1e-17 V2/Hz at out
-    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] -1e-17 10 50"
+    puts $channel " frequency total switch gain ron element_total element_switch"
+    # 8 nV/rtHz at the input with a gain of 10, switch term -1e-17 V2/Hz at out; 12 nV/rtHz with the element
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] -1e-17 10 50 [expr {(12e-9 * 10) ** 2}] -1e-17"
     close $channel
     set found [figures [list noise $path 27]]
     set thermal [expr {4 * 1.380649e-23 * 300.15 * 50}]
     set expected [expr {1e9 * sqrt((8e-9) ** 2 + 1e-17 / 100 + $thermal)}]
-    list [near [dict get $found input_nv] $expected 0.01] [near [dict get $found switch_nv] [expr {1e9 * sqrt($thermal)}] 0.01]
-} -result {1 1}
+    set element [expr {1e9 * sqrt((12e-9) ** 2 + 1e-17 / 100 + $thermal)}]
+    list [near [dict get $found input_nv] $expected 0.01] [near [dict get $found switch_nv] [expr {1e9 * sqrt($thermal)}] 0.01] \
+        [near [dict get $found element_nv] $element 0.01]
+} -result {1 1 1}
 
 test noise-positive-switch {a positive switch term above the thermal estimate is kept} -body {
     set path [file join $scratch noise2.txt]
     set channel [open $path w]
-    puts $channel " frequency total switch gain ron"
-    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}] 10 1"
+    puts $channel " frequency total switch gain ron element_total element_switch"
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}] 10 1 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}]"
     close $channel
     near [dict get [figures [list noise $path 27]] input_nv] 8 0.01
+} -result 1
+
+test noise-no-element {a noise table without the element run fails} -body {
+    set path [file join $scratch noise3.txt]
+    set channel [open $path w]
+    puts $channel " frequency total switch gain ron"
+    puts $channel " 3.5e6 6.4e-15 1e-17 10 50"
+    close $channel
+    string match failed* [figures [list noise $path 27]]
 } -result 1
 
 # bad input must fail

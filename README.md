@@ -1,0 +1,115 @@
+# clampreceiver
+
+clampreceiver is the receive channel of one element of a 2D CMUT array, a hard macro on SKY130. During
+transmit a 5 V NMOS switch isolates the element pad and a clamp holds the amplifier input at its bias.
+During receive the switch connects the pad to a non-inverting two-stage amplifier with a resistor-loaded
+pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. A 5-bit
+current-steering DAC, a StrongARM comparator and a successive-approximation search null the amplifier's
+offset once, at production test.
+
+```
+             rx_en
+               |
+          +---------+  gate5 (0 V, or vlim near 2.5 V held by a keeper)
+          | gatedrv |------------------+        clamp
+          +---------+                  |          |
+ pad ------------------------[ trsw: series nfet_g5v0d10v5, clamp to vin_ref ]--- lna_in
+                                                                                     |
+ iref --> [ biasgen: replica loop, reference string ] -- vbp, vin_ref, out_ref, vcas  |
+                                                                                     v
+ trim[4:0] --> [ trimdac ] -- trim_a, trim_b -->  [ lna: lna_core, Rf, Rg, Rb ] ----> out (10 pF)
+                                                                                     |
+ cmp_clk -----------------------------> [ comparator: out against out_ref ] --> cmp_out
+```
+
+| block | file | content |
+|---|---|---|
+| trsw | cells/trsw.sch | series nfet_g5v0d10v5 (60/0.5), minimum clamp with a dummy, input protection by off devices |
+| gatedrv | cells/gatedrv.sch | level shifter, make-before-break clamp and gate5, gate5 on-level vlim from two g5v0d10v5 diodes, keeper of about 2 MOhm |
+| lna_core | cells/lna_core.sch | pfet_01v8 pair in four halves, res_high_po loads, nfet_01v8_lvt second stage with a cascoded pfet_01v8_lvt mirror, 0.6 pF Miller capacitor |
+| lna | spice/lna.spice | lna_core, Rf/Rg of 12 from one poly unit, Rb of about 2 MOhm |
+| trimdac | cells/trimdac.sch | 31 pfet_01v8_lvt units and a half unit biased from vbp, steered to trim_a or trim_b |
+| comparator | cells/comparator.sch | StrongARM with an nfet_01v8_lvt pair and a NAND latch |
+| biasgen | cells/biasgen.sch | iref mirrors, replica loop that sets the tail, reference string for vin_ref and out_ref, cascode bias vcas |
+| clampreceiver | spice/clampreceiver.spice | the channel |
+| trim_sar | rtl/trim_sar.sv | 5-bit search, comparator strobe, done |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| pad | inout | element pad, 0 to 8 V, at vin_ref (about 36 mV) in receive |
+| out | output | 0.5 V common mode, into 10 pF |
+| rx_en | input | high is receive |
+| trim4 to trim0 | input | DAC code, 16 is the centre |
+| cmp_clk | input | comparator strobe, low in receive |
+| cmp_out | output | high when out is above out_ref |
+| iref | input | 10 uA into the pin |
+| vdd, vdd5, vss | supply | 1.62 to 1.98 V, 4.5 to 5.5 V, 0 V |
+
+Power up with rx_en low. Receive must not be entered sooner than 2 us after the supplies and iref are up,
+while the gate5 on-level charges. A receive entered straight from power-up brings the pad to vin_ref only
+through Rb, and out then takes about 14 us to settle.
+
+## Results
+
+Every figure is from the schematic, with junction areas and estimated wire loads; nothing is drawn or
+extracted yet. Each comes from `signoff sim signoff/clampreceiver.toml BENCH --corner CORNER` on the
+commit that adds this table, with the worst of the corners given where the row is judged at all four
+(tt, ss_cold, ss_hot, ff_hot). The CI run's own table is build/signoff/clampreceiver/spec/table.md.
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| echo_typical | 19.5 to 20.5 dB | 20.13 dB | tt only | channel |
+| echo | 19 to 21 dB | 20.13 dB | 19.35 dB (ff_hot) | channel |
+| noise | 12 nV/rtHz or less | 7.15 | 8.29 (ff_hot) | noise |
+| noise_stretch (stretch) | 8 nV/rtHz or less | 7.15 | 8.29, missed (ff_hot), 8.21 (ss_hot) | noise |
+| bandwidth | 7 MHz or more | 14.3 MHz | 11.5 MHz (ss_hot) | ac |
+| phase_margin | 55 degrees or more | 100 | 98 (ss_cold) | loop |
+| psrr | 26 dB or more | 41.5 dB | 29.9 dB (ss_cold) | psrr |
+| offset_trimmed | 2.0 mV or less | 1.61 mV | 1.64 mV (ss_cold) | trim, 10 samples a corner |
+| pulse_input_low | -0.3 V or more | -0.145 V | -0.145 V (ff_hot) | pulse |
+| pulse_input_high | 1.5 V or less | 0.122 V | 0.141 V (ss_cold) | pulse |
+| recovery | 10 mV or less | 2.82 mV | 7.11 mV (ff_hot) | pulse |
+| power | 2.2 mW or less | 2.17 mW | tt only | channel |
+| comparator_offset | sigma 5 mV or less | 2.05 mV | 2.10 mV (ff_hot) | comparator, 20 samples a corner |
+| bias_stability | 45 degrees or more | 87 | 87 (ss_cold) | biasgen |
+| startup | 5 us or less | 2.11 us | 2.13 us (ss_hot) | startup |
+| hd3 (stretch) | -40 dBc or less | -54.8 dBc | -48.5 dBc (ff_hot) | hd3 |
+| gate_hold (own) | 50 mV or less | 0.005 mV | 0.004 mV (ff_hot) | gatehold |
+| systematic_offset (own) | 3.5 mV or less | 1.95 mV | 2.67 mV (ff_hot) | ac |
+
+The trim bench also prints the offset before trim, from -2.5 to 7.7 mV over the samples, and the noise bench
+prints the input noise with the element at the pad, 8.7 nV/rtHz at tt. The echo is 21 mV peak to peak at the
+pad and 213 mV at out (channel bench, tt). doc/echo.png is a copy of the picture that `make demo` draws.
+The rows still open are listed in signoff/pending.
+
+## Use
+
+    make demo      # the channel at tt with the element model: figures, and the echo drawn to build/echo.png
+    make test      # what CI runs: every netlist, signoff run, the open items, the measurement tests
+    make sim BENCH=pulse CORNER=ss_hot
+
+`make` alone netlists every schematic into build/. CI runs `.ci/run`, which installs what is missing and
+then runs `make test`.
+
+A whole CI run took 00:00 of wall time on 8 cores, the longest bench being trim at 0:00 (recorded, not a
+timed test).
+
+## Tools
+
+- signoff, the sign-off command of this machine: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN
+  means that everything that failed is on the pending list.
+- ngspice 45 with d_cosim, Icarus Verilog 13, xschem, the sky130A kit under PDK_ROOT
+- tclsh 8.6 with tcltest, GNU make, gnuplot for the demo picture, rsync for the copy of the locked limits
+
+## Files
+
+cells/ holds the leaf schematics and symbols, spice/ the levels above them, benches/ the decks, the
+element and pulser models and the measurement code (measure.tcl, trim.tcl), rtl/ the search logic,
+signoff/ the configuration, the copy of the locked limits and the pending list, doc/ the design review,
+the design notes and the echo picture, and tests/ the measurement tests, their cases and the planted faults.
+
+The element model is the Mason model of a 25-cell element from I. Çiçek, "A Front-End Integrated Circuit
+for 3D Acoustic Imaging Using 2D Capacitive Micromachined Ultrasonic Transducer Arrays", M.Sc. thesis,
+Sabancı University, 2004, section 1.5, with a partial reflector in place of the thesis' open line end.
