@@ -54,35 +54,38 @@ through Rb, and out then takes about 14 us to settle.
 ## Results
 
 Every figure is from the schematic, with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. Each comes from `signoff sim signoff/clampreceiver.toml BENCH --corner CORNER` on the
-commit that adds this table, with the worst of the corners given where the row is judged at all four
-(tt, ss_cold, ss_hot, ff_hot). The CI run's own table is build/signoff/clampreceiver/spec/table.md.
+extracted yet. All come from one `signoff run signoff/clampreceiver.toml` of the CI check (`.ci/run` on a
+clean clone of the commit that adds this table), whose own table is build/signoff/clampreceiver/spec/table.md.
+The worst corner is over tt, ss_cold, ss_hot and ff_hot, with every vdd5 and rx_en delay of the pulse rows
+and every mismatch sample of the sampled rows.
 
-| row | limit | tt | worst corner | bench |
+| row | limit | tt | worst | bench |
 |---|---|---|---|---|
 | echo_typical | 19.5 to 20.5 dB | 20.13 dB | tt only | channel |
 | echo | 19 to 21 dB | 20.13 dB | 19.35 dB (ff_hot) | channel |
-| noise | 12 nV/rtHz or less | 7.15 | 8.29 (ff_hot) | noise |
-| noise_stretch (stretch) | 8 nV/rtHz or less | 7.15 | 8.29, missed (ff_hot), 8.21 (ss_hot) | noise |
-| bandwidth | 7 MHz or more | 14.3 MHz | 11.5 MHz (ss_hot) | ac |
+| noise | 12 nV/rtHz or less | 7.26 | 8.50 (ff_hot) | noise |
+| bandwidth | 7 MHz or more | 14.3 MHz | 11.6 MHz (ss_hot) | ac |
 | phase_margin | 55 degrees or more | 100 | 98 (ss_cold) | loop |
-| psrr | 26 dB or more | 41.5 dB | 29.9 dB (ss_cold) | psrr |
-| offset_trimmed | 2.0 mV or less | 1.61 mV | 1.64 mV (ss_cold) | trim, 10 samples a corner |
-| pulse_input_low | -0.3 V or more | -0.145 V | -0.145 V (ff_hot) | pulse |
-| pulse_input_high | 1.5 V or less | 0.122 V | 0.141 V (ss_cold) | pulse |
-| recovery | 10 mV or less | 2.82 mV | 7.11 mV (ff_hot) | pulse |
+| psrr | 26 dB or more | 44.0 dB | 32.8 dB (ss_cold) | psrr |
+| offset_trimmed | 2.0 mV or less | 1.51 mV | 1.64 mV (ss_cold) | trim, 10 samples at tt, ss_cold, ff_hot |
+| pulse_input_low | -0.3 V or more | -0.146 V | -0.146 V (tt) | pulse |
+| pulse_input_high | 1.5 V or less | 0.128 V | 0.141 V (ss_cold) | pulse |
+| recovery | 10 mV or less | 2.91 mV | 7.11 mV (ff_hot) | pulse |
 | power | 2.2 mW or less | 2.17 mW | tt only | channel |
-| comparator_offset | sigma 5 mV or less | 2.05 mV | 2.10 mV (ff_hot) | comparator, 20 samples a corner |
-| bias_stability | 45 degrees or more | 87 | 87 (ss_cold) | biasgen |
+| comparator_offset | sigma 5 mV or less | 2.05 mV | 2.10 mV (ff_hot) | comparator, 20 samples |
+| bias_stability | 45 degrees or more | 85 | 85 (ss_cold) | biasgen |
 | startup | 5 us or less | 2.11 us | 2.13 us (ss_hot) | startup |
-| hd3 (stretch) | -40 dBc or less | -54.8 dBc | -48.5 dBc (ff_hot) | hd3 |
-| gate_hold (own) | 50 mV or less | 0.005 mV | 0.004 mV (ff_hot) | gatehold |
-| systematic_offset (own) | 3.5 mV or less | 1.95 mV | 2.67 mV (ff_hot) | ac |
+| gate_hold (own) | 50 mV or less | 0.005 mV | 0.005 mV (tt) | gatehold |
+| systematic_offset (own) | 3.5 mV or less | 1.98 mV | 2.71 mV (ff_hot) | ac |
+| noise_stretch (stretch) | 8 nV/rtHz or less | 7.26 | 8.50, missed at ff_hot and ss_hot (8.33) | noise |
+| hd3 (stretch) | -40 dBc or less | -54.7 dBc | -48.5 dBc (ff_hot) | hd3 |
 
-The trim bench also prints the offset before trim, from -2.5 to 7.7 mV over the samples, and the noise bench
-prints the input noise with the element at the pad, 8.7 nV/rtHz at tt. The echo is 21 mV peak to peak at the
-pad and 213 mV at out (channel bench, tt). doc/echo.png is a copy of the picture that `make demo` draws.
-The rows still open are listed in signoff/pending.
+The rows model_gain, logic_bench, logic_reset, flow_violations and flow_slack are not built yet and stand
+in signoff/pending, with the layout of lna_core and the datasheet. The planted fault (Rf and Rg exchanged)
+fails echo_typical, as it must. The same run printed an offset before trim of -2.5 to 4.8 mV over the
+samples, an input noise of 8.9 nV/rtHz with the element at the pad in place of the 200 Ohm source (tt), and
+an echo of 21.3 mV peak to peak at the pad and 213 mV at out (tt). doc/echo.png is a copy of the picture
+that `make demo` draws.
 
 ## Use
 
@@ -93,8 +96,9 @@ The rows still open are listed in signoff/pending.
 `make` alone netlists every schematic into build/. CI runs `.ci/run`, which installs what is missing and
 then runs `make test`.
 
-A whole CI run took 00:00 of wall time on 8 cores, the longest bench being trim at 0:00 (recorded, not a
-timed test).
+A whole CI run took 5 minutes of wall time on 8 cores (4 min 59 s, 4 min 46 s of it in `signoff run`).
+The longest bench is trim, about 45 s for each of its 30 samples. These are records of one run, not timed
+tests.
 
 ## Tools
 
