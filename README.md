@@ -84,7 +84,9 @@ The rows model_gain, logic_bench, logic_reset, flow_violations and flow_slack ar
 in signoff/pending, with the layout of lna_core and the datasheet. The planted fault (Rf and Rg exchanged)
 fails echo_typical, as it must. The same run printed an offset before trim of -2.5 to 4.8 mV over the
 samples, an input noise of 8.9 nV/rtHz with the element at the pad in place of the 200 Ohm source (tt), and
-an echo of 21.3 mV peak to peak at the pad and 213 mV at out (tt). doc/echo.png is a copy of the picture
+an echo of 21.3 mV peak to peak at the pad and 213 mV at out (tt). With receive enabled 50 ns before the
+pulse ends, while the pad is still at 8 V, lna_in reached at most 1.48 V (ss_cold, vdd5 5.5 V), 23 mV
+inside the 1.5 V bound of the pulse rows, which that case does not judge. doc/echo.png is a copy of the picture
 that `make demo` draws.
 
 ## Use
