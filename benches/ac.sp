@@ -24,9 +24,9 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(pad) v(out) v(xdut.out_ref)
+save v(pad) v(out) v(xdut.xchannel.out_ref)
 op
-let balance = v(out) - v(xdut.out_ref)
+let balance = v(out) - v(xdut.xchannel.out_ref)
 ac dec 40 100k 200meg
 let gain = db(v(out) / v(pad))
 meas ac gain_1mhz find gain at=1meg

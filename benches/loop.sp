@@ -18,23 +18,8 @@ vsource source 0 0
 rsource source coupled 200
 ccouple coupled pad 1u
 
-* the channel as in clampreceiver, with the amplifier opened between its core and out
-xdrv rx_en gate5 clamp vdd vdd5 0 gatedrv
-xsw pad lna_in vin_ref gate5 clamp vdd 0 trsw
-xcore lna_in inn core_out vbp vcas trim_a trim_b vdd 0 lna_core
-xfeedback out inn 0 lna_feedback
-xrb lna_in vin_ref 0 lna_bias
-cw_inn inn 0 10f
-xbias iref vbp vbp vin_ref out_ref vcas vdd 0 biasgen
-xdac trim4 trim3 trim2 trim1 trim0 vbp trim_a trim_b vdd 0 trimdac
-xcmp out out_ref cmp_clk cmp_out vdd 0 comparator
-cw_lna_in lna_in 0 15f
-cw_out out 0 40f
-cw_trim_a trim_a 0 20f
-cw_trim_b trim_b 0 20f
-cw_vin_ref vin_ref 0 30f
-cw_out_ref out_ref 0 30f
-cw_gate5 gate5 0 10f
+xdut pad core_out out vbp vbp rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0
++ clampreceiver_open
 cload out 0 10p
 ccmp cmp_out 0 5f
 

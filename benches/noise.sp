@@ -43,11 +43,11 @@ alter relement = 1e12
 noise v(out) vsource lin 3 3.49meg 3.51meg 1
 ac lin 1 3.5meg 3.5meg
 let total = noise3.onoise_spectrum[1]
-let switch = noise3.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
+let switch = noise3.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 let gain = sqrt(noise3.onoise_spectrum[1] / noise3.inoise_spectrum[1])
-let ron = real((v(pad) - v(xdut.lna_in)) / ((v(source) - v(coupled)) / 200))
+let ron = real((v(pad) - v(xdut.xchannel.lna_in)) / ((v(source) - v(coupled)) / 200))
 let element_total = noise1.onoise_spectrum[1]
-let element_switch = noise1.onoise.m.xdut.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
+let element_switch = noise1.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 wrdata noise.txt total switch gain ron element_total element_switch
 .endc
 .end

@@ -37,7 +37,7 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(xdut.lna_in) v(out)
+save v(xdut.xchannel.lna_in) v(out)
 
 * pulse and recovery
 * every measure has its own name, so one that finds nothing leaves no value and the lines
@@ -46,8 +46,8 @@ tran 1n 5.7u
 meas tran baseline avg v(out) from=2.2u to=2.7u
 meas tran out_high max v(out) from=4.6u to=5.6u
 meas tran out_low min v(out) from=4.6u to=5.6u
-meas tran input_min_v min v(xdut.lna_in) from=2.7u to=5.6u
-meas tran input_max_v max v(xdut.lna_in) from=2.7u to=5.6u
+meas tran input_min_v min v(xdut.xchannel.lna_in) from=2.7u to=5.6u
+meas tran input_max_v max v(xdut.xchannel.lna_in) from=2.7u to=5.6u
 let above = out_high - baseline
 let below = baseline - out_low
 let recovery_mv = 500 * (above + below + abs(above - below))
@@ -57,6 +57,6 @@ print recovery_mv
 alterparam early = 1
 reset
 tran 1n 3.5u
-meas tran early_input_max_v max v(xdut.lna_in) from=2.7u to=3.5u
+meas tran early_input_max_v max v(xdut.xchannel.lna_in) from=2.7u to=3.5u
 .endc
 .end

@@ -153,16 +153,16 @@ aoutputs [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 
 .control
 set num_threads=1
 option temp=27
-save v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.out_ref)
+save v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
 tran 1n @STOP@u
 if length(time) < 10
   echo "error: the search transient did not run"
   quit 1
 end
-linearize v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.out_ref)
+linearize v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata search.txt v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.out_ref)
+wrdata search.txt v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
 echo "result finished 1"
 .endc
 .end
@@ -178,7 +178,7 @@ proc trim::read_search {path supply} {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     set names [list {*}[string tolower [lindex $lines 0]]]
-    set expected {time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.out_ref)}
+    set expected {time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)}
     if {$names ne $expected} {
         error "search table has columns '$names'"
     }
@@ -261,7 +261,7 @@ rdecision decision 0 1meg
 
 .control
 set num_threads=1
-save v(out) v(xdut.out_ref) v(pad)
+save v(out) v(xdut.xchannel.out_ref) v(pad)
 }]
     foreach {name supply temperature bits} $conditions {
         append text "\n* $name\n"
@@ -271,7 +271,7 @@ save v(out) v(xdut.out_ref) v(pad)
         }
         append text "reset\noption temp=$temperature\ntran 1n 5.5u\n"
         append text "meas tran out_clamped avg v(out) from=1.2u to=1.4u\n"
-        append text "meas tran out_ref avg v(xdut.out_ref) from=1.2u to=1.4u\n"
+        append text "meas tran out_ref avg v(xdut.xchannel.out_ref) from=1.2u to=1.4u\n"
         append text "meas tran out_first avg v(out) from=3.3u to=3.45u\n"
         append text "meas tran out_second avg v(out) from=5.3u to=5.45u\n"
         append text "meas tran pad_first avg v(pad) from=3.3u to=3.45u\n"

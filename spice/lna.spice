@@ -42,8 +42,9 @@ xrb19 rb18 rb19 vss sky130_fd_pr__res_high_po_0p35 l=92
 xrb20 rb19 vin_ref vss sky130_fd_pr__res_high_po_0p35 l=92
 .ends
 
-.subckt lna lna_in out vin_ref vbp vcas trim_a trim_b vdd vss
-xcore lna_in inn out vbp vcas trim_a trim_b vdd vss lna_core
+* core_out and out are one net in the channel
+.subckt lna lna_in core_out out vin_ref vbp vcas trim_a trim_b vdd vss
+xcore lna_in inn core_out vbp vcas trim_a trim_b vdd vss lna_core
 xfeedback out inn vss lna_feedback
 xbias lna_in vin_ref vss lna_bias
 * estimated wire load
