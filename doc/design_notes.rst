@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Figures are from
-schematic simulations (``signoff sim``) unless an entry says otherwise.
+Each entry is a design failure met while building the channel, with its cause and the fix. Every figure is
+from the schematic. The run behind it is named in parentheses: a bench run alone with ``signoff sim``, the
+CI run (``.ci/run`` on a clean clone), or a scratch deck outside the project, which is described.
 
 
 Second stage ran 20% above its current
@@ -11,32 +12,35 @@ Second stage ran 20% above its current
 The replica nfet_01v8_lvt in biasgen is 1.4 um wide, while the second stage of lna_core was drawn with
 7 um fingers. The narrow replica has the higher threshold, so the load drop it asks for turned the
 second stage on harder: 121 uA in the mirror diode and 456 uA in the output branch at tt, against 100 and
-375 uA, and the channel drew 2.1 mW from vdd alone. The second-stage pair was narrowed, first to 12 and
+375 uA, and the channel drew 2.1 mW from vdd alone (scratch deck of lna_core and biasgen driven from an
+ideal source at vin_ref). The second-stage pair was narrowed, first to 12 and
 36 um, and later to 11.4 and 34.2 um when the whole channel measured 2.21 mW against the 2.2 mW limit
-(channel bench, tt). The channel bench now gives 2.15 mW.
+(channel bench, tt). The CI run gives 2.17 mW.
 
 Gain fell to 19.1 dB at ff_hot
 ------------------------------
 
 With Rf/Rg at 11.5 and the second stage at its design current, the gain at 3.5 MHz was 19.78 dB at tt and
-19.06 dB at ff_hot, where low-resistance poly lowers both stages' gain and so the loop gain. Rf/Rg was
+19.06 dB at ff_hot (the same scratch deck), where low-resistance poly lowers both stages' gain and so the loop gain. Rf/Rg was
 raised to 12, and the reference string to 48 segments above vin_ref to keep out_ref/vin_ref at 1 + Rf/Rg.
-The ac bench now gives 20.12 dB at tt, 19.87 at ss_hot, 20.35 at ss_cold and 19.33 at ff_hot, with a
--3 dB frequency of 14.3, 11.5, 14.5 and 12.8 MHz. The loop bench gives a phase margin of 100 degrees at
+In the CI run the ac bench gives 20.12 dB at tt, 19.87 at ss_hot, 20.35 at ss_cold and 19.33 at ff_hot, with a
+-3 dB frequency of 14.3, 11.6, 14.5 and 12.8 MHz, and the loop bench gives a phase margin of 100 degrees at
 tt, 101 at ss_hot, 98 at ss_cold and 107 at ff_hot, with 12.5, 12.1, 14.5 and 9.2 dB of loop gain.
 
 Start-up in receive waits for Rb
 --------------------------------
 
 Powered up with rx_en high, the clamp never closes, so the pad and lna_in reach vin_ref only through Rb
-(2 MOhm on about 2.5 pF), and out took 13.9 us to come within 10 mV of its final value at tt. The start-up
+(2 MOhm on about 2.5 pF), and out took 13.9 us to come within 10 mV of its final value (start-up bench,
+tt). The start-up
 bench was changed to power up in transmit, where the clamp sets lna_in, and to enter receive 0.5 us after
-the ramp. That met the 5 us limit at tt and ff_hot but took 9.1 us at ss_cold and 8.3 us at ss_hot, for
-two reasons. The bias generator's amplifier slewed vbp at 1 V/us from its 5 uA tail, so at ss_cold the
+the ramp. That met the 5 us limit at tt and ff_hot but took 9.1 us at ss_cold and 8.3 us at ss_hot (start-up
+bench at each corner), for two reasons. The bias generator's amplifier slewed vbp at 1 V/us from its 5 uA tail, so at ss_cold the
 amplifier turned on after the clamp had opened, and its pair's gate charge moved lna_in by 5 mV. Its tail
 is now 10 uA. And vlim, the gate5 on-level, was still charging from its weak source at ss_hot, so gate5
-rose 120 mV after the clamp opened and coupled 4 mV into lna_in. The bench now enters receive 2 us after
-the ramp, and out settles 2.1 us after the ramp at every corner. Receive must not be entered sooner than
+rose 120 mV after the clamp opened and coupled 4 mV into lna_in (the start-up deck of the ss_hot run with
+more nodes saved). The bench now enters receive 2 us after the ramp, and out settles 2.1 to 2.13 us after
+the ramp at every corner (CI run). Receive must not be entered sooner than
 2 us after power-up, and a receive entered straight from power-up takes the Rb time constant, as the
 README states.
 
@@ -50,15 +54,16 @@ at 1.62 V and 0.71 V at 1.98 V, while the output device's drain sits at out. The
 channel alone did not help. Now an nfet_01v8_lvt cascode holds the diode-side drain at out_ref, its
 gate vcas one V_GS above out_ref from a matched diode on top of the reference string in biasgen, and
 the mirror is pfet_01v8_lvt at L = 1 to leave the cascode its headroom. The offset now moves by -0.42
-and +0.28 mV at worst over ss and ff at 0 and 85 C. lna_core and biasgen gained the port vcas.
+and +0.28 mV at worst over ss and ff at 0 and 85 C (the same scratch deck). lna_core and biasgen gained the port vcas.
 
 Comparator kickback on out_ref
 ------------------------------
 
-The first trim bench run ended 5 to 6 codes low on every sample, a trimmed offset of 5.0 to 6.5 mV at tt.
+The first trim bench run ended 5 to 6 codes low on every sample, a trimmed offset of 5.0 to 6.5 mV (trim
+bench, tt, 10 samples).
 The StrongARM kicks back onto both inputs at the strobe, and out carries 10 pF while out_ref had only its
 wiring, so out_ref fell about 66 mV just as the comparator decided. biasgen now decouples out_ref with
-10 pF of cap_mim_m3_1.
+10 pF of cap_mim_m3_1, and the CI run trims to 1.64 mV at worst over tt, ss_cold and ff_hot.
 
 A kit diode on the 2 MOhm node
 ------------------------------
@@ -66,17 +71,19 @@ A kit diode on the 2 MOhm node
 The first trsw protected lna_in with diode_pw2nd_05v5 and diode_pd2nw_05v5. The kit's diode carries a
 600 pOhm series resistor, and the one whose anode sits on lna_in put a conductance of about 1e9 S next to
 the 2 MOhm of Rb. The operating point then carried an error current of about 1.3 nA into lna_in, 2.6 mV
-at ss_cold, and the result changed with the solver. Both diodes were replaced by the drain junctions of an
+at ss_cold, and the result changed with the solver (the ac bench's deck at ss_cold, run by hand with
+devices removed one at a time). Both diodes were replaced by the drain junctions of an
 nfet_01v8 with its gate at vss and a pfet_01v8 with its gate at vdd.
 
 Gate driver timing
 ------------------
 
 The gate5 pull-up was first released before vlim had recovered from sharing its charge with gate5, and the
-keeper then pulled gate5 up about 110 mV after the clamp opened, which put about 3 mV onto lna_in. vlim's
+keeper then pulled gate5 up about 110 mV after the clamp opened, which put about 3 mV onto lna_in
+(scratch sequence deck of gatedrv and trsw with an 8 V pulse through 50 Ohm, kit process corners only). vlim's
 bias current was doubled, the release moved to about 390 ns after rx_en rises and the clamp opening to
 about 650 ns. The gate5 pull-down was first one gate behind the clamp, a make-before-break margin of 1 ns.
-Three long-channel inverters in the pull-down path give 3.9 to 8.4 ns. A stack of three diode-connected
+Three long-channel inverters in the pull-down path give 3.9 to 8.4 ns (the same deck). A stack of three diode-connected
 nfet_g5v0d10v5 limited gate5 at 3.3 V, so the stack has two.
 
 Trim DAC units and the half unit
@@ -84,7 +91,8 @@ Trim DAC units and the half unit
 
 The DAC units were first pfet_01v8 at L = 2, sized for a pfet_01v8 reference, while vbp is the gate of the
 pfet_01v8_lvt tail. They are now pfet_01v8_lvt at W = 1 and L = 5.1, 0.458 uA each at tt (0.430 to 0.492
-uA over the corners, 0.60 to 0.69 mV a step at the input). The fixed half unit shifts the transfer by a
+uA over the corners, 0.60 to 0.69 mV a step at the input; scratch deck of trimdac biased by a tail-density
+pfet_01v8_lvt diode, the step taken with gm1 of 1.43 mS). The fixed half unit shifts the transfer by a
 quarter step during the search and after it alike, so it cannot centre a sign-only search, and the residual
 stays one-sided, up to one step (0.64 mV) rather than the half step of the budget. The trimmed budget is
 then 0.64 + 0.6 + 0.5 = 1.74 mV against 2.0 mV.
@@ -93,11 +101,19 @@ Bench pulser
 ------------
 
 The kit's pfet_20v0 gives a false current of about 4 uA per volt at the pad when off and stops the
-transient at turn-on, so the pull-up is two pfet_g5v0d10v5 in series, the lower one a cascode with its
+transient at turn-on (scratch deck of the pulser alone, tt), so the pull-up is two pfet_g5v0d10v5 in series, the lower one a cascode with its
 gate 5 V below the rail; one device alone leaks about 9 nA of gate-induced drain current with 8 V from
 drain to gate. The kit's nfet_20v0 stopped the transient with a time step too small as it turned off
-at ss_hot, so the pull-down is an nfet_g5v0d10v5 as well. The device models scale sizes by 1e-6, so
+(channel bench, ss_hot), so the pull-down is an nfet_g5v0d10v5 as well. The device models scale sizes by 1e-6, so
 widths are written in um without a suffix.
 The midpoint of the pull-up was first left floating. It stayed near 8 V after the pulse and discharged
 into the pad through the cascode, and out was still 10 to 11.5 mV from its baseline 1.5 us after the pulse
-at vdd5 = 4.5 V (pulse bench, tt). A 100 kOhm bleed to the cascode gate brings the worst case to 2.8 mV.
+at vdd5 = 4.5 V (pulse bench, tt). A 100 kOhm bleed to the cascode gate brings the worst case to 2.9 mV at
+tt and 7.1 mV over all corners (CI run).
+
+Gate-hold bench with the element
+--------------------------------
+
+With the element model at the pad, the 5 ms gate-hold transient took sub-nanosecond steps throughout, 41 s
+for the first 50 us, and a tt run had not finished after 15 minutes (gate-hold bench, tt). The element has
+no DC path, so the bench puts its 1.3 pF port capacitance at the pad instead and steps at most 1 us.

@@ -49,7 +49,8 @@ offset once, at production test.
 
 Power up with rx_en low. Receive must not be entered sooner than 2 us after the supplies and iref are up,
 while the gate5 on-level charges. A receive entered straight from power-up brings the pad to vin_ref only
-through Rb, and out then takes about 14 us to settle.
+through Rb, and out then takes about 14 us to settle (start-up bench with rx_en high from power-up, tt,
+schematic, run alone with signoff sim before the bench was given its present sequence).
 
 ## Results
 
@@ -87,7 +88,7 @@ samples, an input noise of 8.9 nV/rtHz with the element at the pad in place of t
 an echo of 21.3 mV peak to peak at the pad and 213 mV at out (tt). With receive enabled 50 ns before the
 pulse ends, while the pad is still at 8 V, lna_in reached at most 1.48 V (ss_cold, vdd5 5.5 V), 23 mV
 inside the 1.5 V bound of the pulse rows, which that case does not judge. doc/echo.png is a copy of the picture
-that `make demo` draws.
+that `make demo` draws (channel bench, tt, schematic).
 
 ## Use
 
