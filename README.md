@@ -55,8 +55,8 @@ schematic, run alone with signoff sim before the bench was given its present seq
 ## Results
 
 Every figure is from the schematic, with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. All come from one `signoff run signoff/clampreceiver.toml` of the CI check (`.ci/run` on a
-clean clone of the commit that adds this table), whose own table is build/signoff/clampreceiver/spec/table.md.
+extracted yet. All come from one `signoff run signoff/clampreceiver.toml` of the CI check (`.ci/run` with
+an empty HOME on a clean clone of commit 9d0c3c9), whose own table is build/signoff/clampreceiver/spec/table.md.
 The worst corner is over tt, ss_cold, ss_hot and ff_hot, with every vdd5 and rx_en delay of the pulse rows
 and every mismatch sample of the sampled rows.
 
@@ -99,7 +99,7 @@ that `make demo` draws (channel bench, tt, schematic).
 `make` alone netlists every schematic into build/. CI runs `.ci/run`, which installs what is missing and
 then runs `make test`.
 
-A whole CI run took 5 minutes of wall time on 8 cores (4 min 59 s, 4 min 46 s of it in `signoff run`).
+A whole CI run took 5 min 34 s of wall time on 8 cores, 5 min 22 s of it in `signoff run`.
 The longest bench is trim, about 45 s for each of its 30 samples. These are records of one run, not timed
 tests.
 
