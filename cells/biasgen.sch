@@ -13,7 +13,7 @@ C {opin.sym} -600 -200 0 0 {name=p6 lab=vcas}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=vss}
 T {iref mirrors} -100 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -600 0 0 {name=MN0 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -100 -600 0 0 {name=MN0 L=2 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -22,7 +22,7 @@ C {lab_pin.sym} -120 -600 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -80 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {10 uA in} -40 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=MN1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=MN1 L=2 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 120 -630 0 1 {name=l5 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 80 -600 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 -570 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -600 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MN2 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MN2 L=2 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 320 -630 0 1 {name=l9 sig_type=std_logic lab=ota_tail}
 C {lab_pin.sym} 280 -600 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 320 -570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -600 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {10 uA ota tail, slews vbp at 2 V/us at start-up} 360 -610 0 0 0.2 0.2 {}
+T {10 uA ota tail, wide so it stays saturated under the pair, slews vbp at 2 V/us at start-up} 360 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MP0 L=2 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ C {lab_pin.sym} 80 -400 0 0 {name=l18 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 120 -430 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -400 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {10 uA replica} 160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP2 L=2 W=15 nf=15 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP2 L=2 W=19 nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -64,8 +64,8 @@ C {lab_pin.sym} 320 -370 0 1 {name=l21 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 280 -400 0 0 {name=l22 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 320 -430 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -400 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {18.75 uA string} 360 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=MNCR L=0.5 W=2.25 nf=1 mult=1
+T {23.75 uA string} 360 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=MNCR L=0.5 W=2.85 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 280 -250 0 0 {name=l26 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 320 -220 0 1 {name=l27 sig_type=std_logic lab=out_ref}
 C {lab_pin.sym} 320 -250 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {cascode gate one V_GS above out_ref, at the cascode density} 360 -260 0 0 0.2 0.2 {}
-T {replica of the amplifier: one tail finger, a pair half at 1:10, a load at 10:1} 600 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MRT L=1 W=10 nf=1 mult=1
+T {replica of the amplifier: tail at 1:20, a pair side at 1:10, a load at 10:1} 600 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MRT L=1 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 580 -600 0 0 {name=l30 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 620 -630 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {25 uA at the tail density} 660 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MRP L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MRP L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 -200 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {twenty load segments, 26 kOhm} 2160 -210 0 0 0.2 0.2 {}
 T {loop amplifier: tail falls until half of it in the load equals V_GS} -100 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 100 0 0 {name=MA1 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 100 0 0 {name=MA1 L=1 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -192,7 +192,7 @@ C {lab_pin.sym} -80 70 0 1 {name=l101 sig_type=std_logic lab=ota_a}
 C {lab_pin.sym} -120 100 0 0 {name=l102 sig_type=std_logic lab=drop}
 C {lab_pin.sym} -80 130 0 1 {name=l103 sig_type=std_logic lab=ota_tail}
 C {lab_pin.sym} -80 100 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=MA2 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=MA2 L=1 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -217,11 +217,11 @@ C {lab_pin.sym} 80 -100 0 0 {name=l114 sig_type=std_logic lab=ota_a}
 C {lab_pin.sym} 120 -130 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -100 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CBP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 30 0 1 {name=l118 sig_type=std_logic lab=vbp}
-T {5 pF to vdd, so vdd ripple leaves the tail current alone} 340 -10 0 0 0.2 0.2 {}
-T {reference string: 4 segments under vin_ref, 48 above it, so out_ref over vin_ref is 1 + Rf/Rg of the amplifier} -100 260 0 0 0.2 0.2 {}
-T {every segment is one Rf/Rg unit of the amplifier, so the ratio holds over poly corners} -100 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -30 0 1 {name=l117 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 30 0 1 {name=l118 sig_type=std_logic lab=vdd}
+T {5 pF to vdd, so vdd ripple leaves the tail current alone; bottom plate on vdd} 340 -10 0 0 0.2 0.2 {}
+T {reference string: 4 segments under vin_ref, 40 above it, so out_ref over vin_ref is 1 + Rf/Rg of the amplifier} -100 260 0 0 0.2 0.2 {}
+T {both ratios are counts of like segments, so they hold over poly corners} -100 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} -100 400 0 0 {name=RS1 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 370 0 1 {name=l119 sig_type=std_logic lab=out_ref}
 C {lab_pin.sym} -100 430 0 1 {name=l120 sig_type=std_logic lab=string1}
@@ -380,40 +380,8 @@ C {lab_pin.sym} 940 550 0 1 {name=l234 sig_type=std_logic lab=string39}
 C {lab_pin.sym} 920 520 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1020 520 0 0 {name=RS40 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 490 0 1 {name=l236 sig_type=std_logic lab=string39}
-C {lab_pin.sym} 1020 550 0 1 {name=l237 sig_type=std_logic lab=string40}
+C {lab_pin.sym} 1020 550 0 1 {name=l237 sig_type=std_logic lab=vin_ref}
 C {lab_pin.sym} 1000 520 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 520 0 0 {name=RS41 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 490 0 1 {name=l239 sig_type=std_logic lab=string40}
-C {lab_pin.sym} 1100 550 0 1 {name=l240 sig_type=std_logic lab=string41}
-C {lab_pin.sym} 1080 520 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1180 520 0 0 {name=RS42 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1180 490 0 1 {name=l242 sig_type=std_logic lab=string41}
-C {lab_pin.sym} 1180 550 0 1 {name=l243 sig_type=std_logic lab=string42}
-C {lab_pin.sym} 1160 520 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1260 520 0 0 {name=RS43 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 490 0 1 {name=l245 sig_type=std_logic lab=string42}
-C {lab_pin.sym} 1260 550 0 1 {name=l246 sig_type=std_logic lab=string43}
-C {lab_pin.sym} 1240 520 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1340 520 0 0 {name=RS44 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1340 490 0 1 {name=l248 sig_type=std_logic lab=string43}
-C {lab_pin.sym} 1340 550 0 1 {name=l249 sig_type=std_logic lab=string44}
-C {lab_pin.sym} 1320 520 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1420 520 0 0 {name=RS45 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1420 490 0 1 {name=l251 sig_type=std_logic lab=string44}
-C {lab_pin.sym} 1420 550 0 1 {name=l252 sig_type=std_logic lab=string45}
-C {lab_pin.sym} 1400 520 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1500 520 0 0 {name=RS46 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 490 0 1 {name=l254 sig_type=std_logic lab=string45}
-C {lab_pin.sym} 1500 550 0 1 {name=l255 sig_type=std_logic lab=string46}
-C {lab_pin.sym} 1480 520 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1580 520 0 0 {name=RS47 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1580 490 0 1 {name=l257 sig_type=std_logic lab=string46}
-C {lab_pin.sym} 1580 550 0 1 {name=l258 sig_type=std_logic lab=string47}
-C {lab_pin.sym} 1560 520 0 0 {name=l259 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1660 520 0 0 {name=RS48 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 1660 490 0 1 {name=l260 sig_type=std_logic lab=string47}
-C {lab_pin.sym} 1660 550 0 1 {name=l261 sig_type=std_logic lab=vin_ref}
-C {lab_pin.sym} 1640 520 0 0 {name=l262 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1740 520 0 0 {name=RS49 L=3.0 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 490 0 1 {name=l263 sig_type=std_logic lab=vin_ref}
 C {lab_pin.sym} 1740 550 0 1 {name=l264 sig_type=std_logic lab=string49}
@@ -438,3 +406,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CORF model=cap_mim_m3_1 W=70
 C {lab_pin.sym} 500 670 0 1 {name=l277 sig_type=std_logic lab=out_ref}
 C {lab_pin.sym} 500 730 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {10 pF, near the 10 pF on out, so comparator kickback moves both alike} 540 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=MRD L=5.1 W=6.45 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -470 0 1 {name=l279 sig_type=std_logic lab=drop}
+C {lab_pin.sym} 580 -500 0 0 {name=l280 sig_type=std_logic lab=vbp_dac}
+C {lab_pin.sym} 620 -530 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -500 0 1 {name=l282 sig_type=std_logic lab=vdd}
+T {the trim DAC's share of one load at 1:10, 1.575 units, so the DAC current does not raise the second stage} 660 -510 0 0 0.2 0.2 {}

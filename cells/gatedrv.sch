@@ -335,8 +335,8 @@ C {lab_pin.sym} 220 870 0 1 {name=l159 sig_type=std_logic lab=vdd5}
 C {lab_pin.sym} 180 900 0 0 {name=l160 sig_type=std_logic lab=pull_gate}
 C {lab_pin.sym} 220 930 0 1 {name=l161 sig_type=std_logic lab=shift_b}
 C {lab_pin.sym} 220 900 0 1 {name=l162 sig_type=std_logic lab=vdd5}
-T {on-level about 2.5 V, two diodes below a weak source} 600 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=MB L=12 W=0.5 nf=1 mult=1
+T {on-level about 2.3 V, two wide diodes below a weak source, stiff against the pad's coupling} 600 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=MB L=12 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -344,8 +344,8 @@ C {lab_pin.sym} 720 870 0 1 {name=l163 sig_type=std_logic lab=vdd5}
 C {lab_pin.sym} 680 900 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 930 0 1 {name=l165 sig_type=std_logic lab=vlim}
 C {lab_pin.sym} 720 900 0 1 {name=l166 sig_type=std_logic lab=vdd5}
-T {a few uA} 680 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1050 0 0 {name=MS1 L=1 W=1.5 nf=1 mult=1
+T {a few uA, so vlim is back before the clamp opens} 680 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1050 0 0 {name=MS1 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 720 1020 0 1 {name=l167 sig_type=std_logic lab=vlim}
 C {lab_pin.sym} 680 1050 0 0 {name=l168 sig_type=std_logic lab=vlim}
 C {lab_pin.sym} 720 1080 0 1 {name=l169 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 720 1050 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1200 0 0 {name=MS2 L=1 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1200 0 0 {name=MS2 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -1,21 +1,31 @@
 * readout amplifier: lna_core with its feedback and input bias
 
-* Rf and Rg from one poly unit (485 Ohm), so the gain holds over poly corners;
-* Rf/Rg of 12 puts 20 dB at 3.5 MHz with the loop gain of the typical corner
+* Rf and Rg of one poly unit (about 730 Ohm), so the ratio holds over poly corners; Rf + Rg of
+* 22 units loads out lightly, which raises the loop gain and keeps the gain steady over the corners;
+* Rf/Rg of 10 puts 20 dB at 3.5 MHz at the typical corner
 .subckt lna_feedback out inn vss
-xrg inn vss vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf1 out rf1 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf5 rf4 rf5 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf6 rf5 rf6 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf7 rf6 rf7 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf8 rf7 rf8 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf9 rf8 rf9 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf10 rf9 rf10 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf11 rf10 rf11 vss sky130_fd_pr__res_high_po_2p85 l=3.0
-xrf12 rf11 inn vss sky130_fd_pr__res_high_po_2p85 l=3.0
+xrg1 inn rg1 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrg2 rg1 vss vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf1 out rf1 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf5 rf4 rf5 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf6 rf5 rf6 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf7 rf6 rf7 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf8 rf7 rf8 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf9 rf8 rf9 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf10 rf9 rf10 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf11 rf10 rf11 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf12 rf11 rf12 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf13 rf12 rf13 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf14 rf13 rf14 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf15 rf14 rf15 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf16 rf15 rf16 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf17 rf16 rf17 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf18 rf17 rf18 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf19 rf18 rf19 vss sky130_fd_pr__res_high_po_2p85 l=4.5
+xrf20 rf19 inn vss sky130_fd_pr__res_high_po_2p85 l=4.5
 .ends
 
 * Rb about 2 MOhm, so its noise current into the element stays small
