@@ -22,8 +22,9 @@ build/%.spice: cells/%.sch
 
 JOBS ?= $(shell nproc)
 
-# the whole sign-off, then the unit tests of the measurement code
-test: netlists
+# the whole sign-off of both configurations, then the unit tests of the measurement code
+test: netlists layout
+	signoff run signoff/lna_core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -52,3 +53,18 @@ sim: netlists
 
 clean:
 	rm -rf build
+
+# lna_core drawn on the kit's generators, and its picture for the documents
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_RUN = lna_core as drawn by make layout, commit $(shell git describe --always --dirty 2>/dev/null)
+
+.PHONY: layout
+
+layout: build/layout/lna_core.mag
+
+build/layout/lna_core.mag build/layout/lna_core.gds &: layout/lna_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
+	@test -s build/layout/lna_core.mag && test -s build/layout/lna_core.gds
+
+doc/lna_core.png: build/layout/lna_core.gds layout/picture.py
+	GDS=$< PNG=$@ RUN="$(LAYOUT_RUN)" klayout -zz -r layout/picture.py

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Every figure is
+Each entry is a design failure met while building the channel, with its cause and the fix, in the order
+they were met, so a later entry can replace a size that an earlier one gives. Every figure is
 from the schematic. The run behind it is named in parentheses: a bench run alone with ``signoff sim``, the
 CI run (``.ci/run`` on a clean clone), or a scratch deck outside the project, which is described.
 
@@ -117,3 +118,91 @@ Gate-hold bench with the element
 With the element model at the pad, the 5 ms gate-hold transient took sub-nanosecond steps throughout, 41 s
 for the first 50 us, and a tt run had not finished after 15 minutes (gate-hold bench, tt). The element has
 no DC path, so the bench puts its 1.3 pF port capacitance at the pad instead and steps at most 1 us.
+
+
+Tail in triode at slow and cold
+-------------------------------
+
+With low-resistance poly at ss_cold the replica loop raises the tail to 656 uA, because the load resistors
+are 15% low while the second stage's V_GS is at its highest. The pair halves (W = 20, gm/Id near 5.6) then
+needed a V_SG of 1.37 V, which left the 200/1 tail a V_SD of 0.216 V against a V_DSAT of 0.301 V, and the
+mirror's cascode 21 mV above its V_DSAT. psrr was 25.84 dB against 26 (operating-point deck of the channel
+in receive and the psrr bench, ss_cold, run alone with ``signoff sim``). The pair halves are now W = 40
+(gm/Id near 8.5 at tt), which lowers V_SG by about 90 mV, and the tail is 400/1, with its replica MRT at
+20/1 and MRP at 8/0.5. At ss_cold the tail now has 115 mV above V_DSAT and the cascode 65 mV, and psrr is
+43.7 dB (psrr bench at the five corners, run alone). The first stage gains about 14 dB rather than 10 dB,
+and the input noise fell to 7.5 nV/rtHz at worst, inside the stretch row.
+
+Gain followed the open loop
+---------------------------
+
+The loop gain was 8.6 to 15 dB over the corners, so the gain at 3.5 MHz followed it, from 19.02 dB at
+ss_hot to 20.58 dB at ff_cold (ac and loop benches, run alone at the five corners). Rf + Rg of 13 units
+of 485 Ohm was the main load on out. It is now 22 units of about 730 Ohm (Rf/Rg of 10), which, with the
+wider pair and the mirror at L = 2, raises the loop gain to 16.9 to 23.1 dB. The feedback current fell
+from 75 to 25 uA, so the mirror ratio is 4:13. The reference string keeps out_ref/vin_ref at 1 + Rf/Rg
+with 40 segments above vin_ref and 4 below. The gain at 3.5 MHz is now 19.52 to 20.17 dB at the five
+corners and 19.55 to 20.15 dB at the crossings (ac bench run alone, with the crossing corners added to a
+scratch copy of the configuration).
+
+Offset followed the supply through the mirror
+---------------------------------------------
+
+MPO's V_SD follows vdd while MPD's is its own V_SG, so with the mirror at L = 1 the balance of the second
+stage moved by 0.22 to 0.30 mV at the input from 1.8 to 1.62 V, and by 0.4 to 0.5 mV from 1.8 V and 27 C
+to 1.98 V and 85 C (ac bench with out - out_ref printed with its sign, swept over supply and temperature).
+MPD and MPO are now at L = 2, which halves that drift. The tail, now in saturation at every corner, no
+longer moves the first stage with the supply either.
+
+Trim DAC span and its share of the load
+---------------------------------------
+
+The wider pair and the tail at half its former current density cut the trim span to +/-3.2 mV at ff_cold,
+because the units mirror vbp and the step is a unit's current over gm1 (DAC deck of the channel: out -
+out_ref at codes 0, 16 and 31 referred to the input, scratch copy with the crossing corners). The units are
+now 4.1/5.1, which gives at least +/-10.2 mV at every corner and crossing. Their 50 uA would then raise the
+load drop by about 9% and the second stage's current by about 30%, so the replica load in biasgen also
+carries a tenth of half the DAC current (MRD, 1.575 units), and the loop sets the tail so that the whole
+drop equals V_GS.
+
+Output common mode fell with the ratio
+--------------------------------------
+
+With Rf/Rg lowered, out settled near 0.41 V, the output device left saturation at the bottom of a
+400 mVpp swing, and hd3 rose to -37.7 dBc at ss_hot (hd3 bench run alone). The string current is now
+23.75 uA (MP2 of 19 units), which puts vin_ref at 45 mV and out near 0.5 V, and hd3 is -47.5 dBc at worst.
+
+Recovery at ss_hot after the gate-driver release
+------------------------------------------------
+
+With the new front end, out was still 10.05 mV from its baseline 1.5 us after the pulse at ss_hot, vdd5 of
+4.5 V and receive 300 ns after the pulse (pulse bench, ss_hot). gate5 was still rising about 10 mV after
+the clamp opened, because vlim shares its charge with gate5 when the switch turns on and its weak source
+MB takes microseconds to recharge it. The keeper then carried that rise onto gate5, and the switch's gate
+capacitance coupled about a tenth of it into lna_in, where Rb removes it only with a 3 to 4 us time
+constant (waveforms of the same deck with more nodes saved). MB is now twice as wide, and recovery is at
+most 4.8 mV at the five corners.
+
+Early receive above 1.5 V at fs
+-------------------------------
+
+A receive enabled while the pad was still at 8 V reached 1.517 V at lna_in at fs with vdd5 of 5.5 V, because
+lna_in, following the pad, pushed gate5 and vlim above the on-level through the switch's gate capacitance,
+and the two narrow diodes that set vlim gave way. The diodes are now 6 um wide, so vlim sits near 2.3 V and
+holds under that coupling, and the early case reaches at most 1.35 V at fs with vdd5 of 5.5 V (pulse bench
+at the fs crossing) and 1.33 V at the five corners. The switch's on-resistance rose from 43 to 51 Ohm at
+ss_hot, which adds about 0.1 nV/rtHz. The case is now the project's own row early_receive_input.
+
+Bias amplifier tail in triode
+-----------------------------
+
+The bias amplifier's tail MN2 sat 50 to 80 mV below its V_DSAT at every corner, so it ran on 7.6 to 7.9 uA
+rather than 10 (operating-point deck). MN0, MN1 and MN2 are now 12/2 and the amplifier pair 12/1, which
+puts MN2 46 to 52 mV into saturation at 9.3 uA.
+
+Capacitor bottom plates
+-----------------------
+
+The Miller capacitor's bottom plate (metal3) sat on trim_b and the vbp decoupler's on vbp, so each carried
+its plate's capacitance to the substrate onto a sensitive node. The Miller capacitor now has its bottom
+plate on out and the decoupler on vdd.
