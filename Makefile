@@ -30,7 +30,7 @@ test: netlists layout
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory unit
 
-UNIT_TESTS := tests/measure.test tests/trim.test
+UNIT_TESTS := tests/measure.test tests/trim.test tests/crossings.test
 
 # each file prints 'NAME: N passed, N failed' and exits 1 on a failure
 unit:
@@ -51,12 +51,20 @@ demo: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# corners that ci leaves out, and mismatch with more samples than ci; each writes its table in doc/
+.PHONY: crossings mismatch
+crossings: netlists
+	tclsh benches/crossings.tcl crossings
+
+mismatch: netlists
+	tclsh benches/crossings.tcl mismatch
+
 clean:
 	rm -rf build
 
 # lna_core drawn on the kit's generators, and its picture for the documents
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_RUN = lna_core as drawn by make layout, commit $(shell git describe --always --dirty 2>/dev/null)
+LAYOUT_RUN = lna_core as drawn by make layout from layout/lna_core.tcl of commit $(shell git log -1 --format=%h -- layout/lna_core.tcl)
 
 .PHONY: layout
 

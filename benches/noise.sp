@@ -41,7 +41,12 @@ noise v(out) vsource lin 3 3.49meg 3.51meg 1
 alter rsource = 200
 alter relement = 1e12
 noise v(out) vsource lin 3 3.49meg 3.51meg 1
-ac lin 1 3.5meg 3.5meg
+
+* switch on-resistance at 1 kHz, where Rb takes the current and the pad's own
+* capacitance almost none of it, so the source current is the current through
+* the switch into lna_in; at 3.5 MHz the pad takes about half, and gate5, held
+* only by its keeper, moves with the signal and couples through the gate
+ac lin 1 1k 1k
 let total = noise3.onoise_spectrum[1]
 let switch = noise3.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 let gain = sqrt(noise3.onoise_spectrum[1] / noise3.inoise_spectrum[1])

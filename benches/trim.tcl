@@ -1,49 +1,96 @@
 # offset trim of the channel: trim_sar in d_cosim at 1.8 V and 27 C, then the
-# found code re-measured across supply and temperature
+# found code re-measured at the four pairs of supply and temperature ends
 # usage: tclsh benches/trim.tcl (from the project root, with the SIGNOFF_* variables set)
 
 namespace eval trim {
     variable clock_ns 100
     variable stop_us 6
+    variable reset_ns 20
+    variable release_ns 75
+    variable start_ns 125
     variable pad_first 0.030
     variable pad_second 0.046
 }
 
-# offsets in mV from rows {out out_ref out_first out_second pad_first pad_second},
-# out and out_ref with the input clamped, the two out values with the pad driven
-# through 200 Ohm; returns the untrimmed offset and the largest trimmed |offset|
+# rows {out out_ref out_first out_second pad_first pad_second}: out and out_ref
+# with the input clamped, the two out values with the pad driven through 200 Ohm
+proc trim::check_row {row} {
+    if {[llength $row] != 6} {
+        error "row '$row' does not have six values"
+    }
+    foreach value $row {
+        number $value "row '$row'"
+    }
+}
+
+proc trim::number {value where} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "$where: '$value' is no number"
+    }
+}
+
+proc trim::gain {row} {
+    check_row $row
+    lassign $row out out_ref out_first out_second pad_first pad_second
+    if {$pad_second == $pad_first} {
+        error "row '$row': the two pad levels are equal"
+    }
+    set gain [expr {($out_second - $out_first) / ($pad_second - $pad_first)}]
+    if {$gain < 1.0} {
+        error "row '$row': closed-loop gain $gain is below 1"
+    }
+    return $gain
+}
+
+# input offset in mV, out - out_ref referred to the input by the row's own gain
+proc trim::offset {row} {
+    set gain [gain $row]
+    lassign $row out out_ref
+    return [expr {1e3 * ($out - $out_ref) / $gain}]
+}
+
+# the untrimmed offset and the largest trimmed |offset|
 proc trim::summary {untrimmed trimmed} {
     if {[llength $trimmed] == 0} {
         error "no trimmed points"
     }
-    set offsets {}
-    foreach row [linsert $trimmed 0 $untrimmed] {
-        if {[llength $row] != 6} {
-            error "row '$row' does not have six values"
-        }
-        foreach value $row {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "row '$row': '$value' is no number"
-            }
-        }
-        lassign $row out out_ref out_first out_second pad_first pad_second
-        if {$pad_second == $pad_first} {
-            error "row '$row': the two pad levels are equal"
-        }
-        set gain [expr {($out_second - $out_first) / ($pad_second - $pad_first)}]
-        if {$gain < 1.0} {
-            error "row '$row': closed-loop gain $gain is below 1"
-        }
-        lappend offsets [expr {1e3 * ($out - $out_ref) / $gain}]
-    }
+    set untrimmed_mv [offset $untrimmed]
     set worst 0.0
-    foreach offset [lrange $offsets 1 end] {
-        if {abs($offset) > $worst} {
-            set worst [expr {abs($offset)}]
+    foreach row $trimmed {
+        set value [offset $row]
+        if {abs($value) > $worst} {
+            set worst [expr {abs($value)}]
         }
     }
-    return [dict create offset_untrimmed_mv [lindex $offsets 0] offset_mv $worst]
+    return [dict create offset_untrimmed_mv $untrimmed_mv offset_mv $worst]
+}
+
+# the DAC's reach at codes 0 and 31 from {out out_ref} pairs with the input clamped,
+# less the offset at code 16 (the untrimmed row), referred to the input by the gain
+# of the nominal row; the gain hardly moves with the code, so those two runs skip
+# the pad steps
+proc trim::span {nominal untrimmed low high} {
+    set gain [gain $nominal]
+    lassign $untrimmed centre_out centre_ref
+    foreach value [list $centre_out $centre_ref] {
+        number $value "untrimmed row '$untrimmed'"
+    }
+    set figures [dict create]
+    foreach name {dac_span_low_mv dac_span_high_mv} pair [list $low $high] {
+        if {[llength $pair] != 2} {
+            error "span pair '$pair' does not have two values"
+        }
+        foreach value $pair {
+            number $value "span pair '$pair'"
+        }
+        lassign $pair out out_ref
+        dict set figures $name [expr {1e3 * (($out - $out_ref) - ($centre_out - $centre_ref)) / $gain}]
+    }
+    if {[dict get $figures dac_span_low_mv] >= [dict get $figures dac_span_high_mv]} {
+        error "the offset at code 0 is not below the one at code 31: $figures"
+    }
+    return $figures
 }
 
 proc trim::environment {name} {
@@ -91,25 +138,46 @@ proc trim::write_deck {path text} {
     close $channel
 }
 
+# the log is read line by line as ngspice writes it: with a vvp that fails to
+# load, d_cosim prints its message and then usually hangs, so the run is
+# stopped at the first fatal line
 proc trim::run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck: $message (see $log)"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "ngspice reported '[string trim $line]' on $deck (see $log)"
-        }
-    }
+    set output [open $log w]
+    set input [open |[list stdbuf -oL ngspice -b $deck < /dev/null 2>@1] r]
     set results [dict create]
-    foreach line [split $text "\n"] {
+    set fault {}
+    while {[gets $input line] >= 0} {
+        puts $output $line
+        if {[catch {check_line $line} message]} {
+            set fault $message
+            break
+        }
         if {[regexp {^result (\S+) (\S+)\s*$} $line -> name value]} {
             dict set results $name $value
         }
     }
+    close $output
+    if {$fault ne {}} {
+        foreach process [pid $input] {
+            catch {exec kill $process}
+        }
+        catch {close $input}
+        error "$fault on $deck (see $log)"
+    }
+    if {[catch {close $input} message]} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
     return $results
+}
+
+# d_cosim reports a missing or mismatched vvp only as a message, and ngspice
+# may still exit 0
+proc trim::check_line {line} {
+    if {[regexp -nocase {^\s*(error|fatal)} $line]
+            || [string match "*Unable to open input file*" $line]
+            || [string match "*mismatched XSPICE/co-simulator*" $line]} {
+        error "ngspice reported '[string trim $line]'"
+    }
 }
 
 proc trim::result {results name} {
@@ -123,14 +191,20 @@ proc trim::result {results name} {
     return $value
 }
 
-# search deck: the sar runs from reset at 100 ns, each bit takes ten clocks
+# search deck: each bit takes ten clocks after start
 proc trim::search_deck {directory vvp} {
     variable clock_ns
     variable stop_us
+    variable reset_ns
+    variable release_ns
+    variable start_ns
     set half [expr {$clock_ns / 2.0}]
     set text "trim search with trim_sar in d_cosim\n"
     append text [circuit]
-    append text [string map [list @VVP@ $vvp @HALF@ $half @PERIOD@ $clock_ns @STOP@ $stop_us] {
+    append text [string map [list @VVP@ $vvp @HALF@ $half @PERIOD@ $clock_ns @STOP@ $stop_us \
+        @RESET@ $reset_ns @RESET_END@ [expr {$reset_ns + 1}] \
+        @RELEASE@ $release_ns @RELEASE_END@ [expr {$release_ns + 1}] \
+        @START@ $start_ns @START_END@ [expr {$start_ns + 1}]] {
 .param supply=1.8
 .param pad_level=0.03
 vpad pad_drive 0 {pad_level}
@@ -138,9 +212,11 @@ rpad pad_drive pad 200
 vreceive rx_logic 0 0
 
 * 10 MHz clock, reset and start from the tester
+* d_cosim starts every input at 0, so reset starts high to give the sar a
+* falling edge; it is released between clock edges
 vclock clock_drive 0 pulse(0 {supply} @HALF@n 1n 1n {@HALF@n - 1n} @PERIOD@n)
-vreset reset_drive 0 pwl(0 0 50n 0 51n {supply})
-vstart start_drive 0 pwl(0 0 100n 0 101n {supply})
+vreset reset_drive 0 pwl(0 {supply} @RESET@n {supply} @RESET_END@n 0 @RELEASE@n 0 @RELEASE_END@n {supply})
+vstart start_drive 0 pwl(0 0 @START@n 0 @START_END@n {supply})
 ainputs [clock_drive reset_drive start_drive decision] [clock_digital reset_digital start_digital decision_digital] logic_in
 asar [clock_digital reset_digital start_digital decision_digital]
 + [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 strobe_digital done_digital] sar
@@ -170,10 +246,16 @@ echo "result finished 1"
     write_deck [file join $directory trim_search.sp] $text
 }
 
-# search table: returns the code, checking that the search finished and that
-# cmp_out held each decision from the strobe until the sar read it
+# search table: returns the code, checking that the outputs held their reset
+# values until start, that the search finished and that cmp_out held each
+# decision from the strobe until the sar read it
 proc trim::read_search {path supply} {
     variable clock_ns
+    variable reset_ns
+    variable start_ns
+    if {![file readable $path]} {
+        error "no search table $path"
+    }
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
@@ -193,6 +275,32 @@ proc trim::read_search {path supply} {
         error "search table has [llength $rows] rows"
     }
     set threshold [expr {$supply / 2.0}]
+
+    # reset values from 10 ns after reset until the first clock rise with start high
+    set half [expr {$clock_ns / 2.0}]
+    set first_edge [expr {$half + $clock_ns * ceil(($start_ns - $half) / double($clock_ns))}]
+    set from [expr {($reset_ns + 10) * 1e-9}]
+    set to [expr {$first_edge * 1e-9}]
+    set checked 0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        incr checked
+        set trim {}
+        foreach column {4 5 6 7 8} {
+            append trim [expr {[lindex $row $column] > $threshold}]
+        }
+        set strobe [expr {[lindex $row 1] > $threshold}]
+        set done [expr {[lindex $row 3] > $threshold}]
+        if {$trim ne "10000" || $strobe || $done} {
+            error "before start at $time s: trim $trim, cmp_clk $strobe, done $done, not the reset values 10000, 0, 0"
+        }
+    }
+    if {$checked < 2} {
+        error "search table has no rows between reset and start"
+    }
 
     # strobes and the decision a clock after each strobe ends
     set strobes {}
@@ -239,11 +347,12 @@ proc trim::value_at {rows column time} {
 }
 
 # re-measure deck: the code held through the same kit gates, input clamped for
-# out - out_ref, then receive with the pad at two levels for the gain
-proc trim::measure_deck {directory code conditions} {
+# out - out_ref, then receive with the pad at two levels for the gain; the
+# span runs stop before receive
+proc trim::measure_deck {directory conditions spans} {
     variable pad_first
     variable pad_second
-    set text "trim code re-measured across supply and temperature\n"
+    set text "trim code re-measured at the supply and temperature ends\n"
     append text [circuit]
     append text [string map [list @FIRST@ $pad_first @SECOND@ $pad_second] {
 .param supply=1.8
@@ -263,20 +372,32 @@ rdecision decision 0 1meg
 set num_threads=1
 save v(out) v(xdut.xchannel.out_ref) v(pad)
 }]
+    set runs {}
     foreach {name supply temperature bits} $conditions {
+        lappend runs $name $supply $temperature $bits 5.5u \
+            {out_clamped out_ref out_first out_second pad_first pad_second}
+    }
+    foreach {name bits} $spans {
+        lappend runs $name 1.8 27 $bits 1.45u {out_clamped out_ref}
+    }
+    foreach {name supply temperature bits stop measures} $runs {
         append text "\n* $name\n"
         append text "alterparam supply=$supply\n"
         foreach bit {4 3 2 1 0} value $bits {
             append text "alterparam code$bit=$value\n"
         }
-        append text "reset\noption temp=$temperature\ntran 1n 5.5u\n"
-        append text "meas tran out_clamped avg v(out) from=1.2u to=1.4u\n"
-        append text "meas tran out_ref avg v(xdut.xchannel.out_ref) from=1.2u to=1.4u\n"
-        append text "meas tran out_first avg v(out) from=3.3u to=3.45u\n"
-        append text "meas tran out_second avg v(out) from=5.3u to=5.45u\n"
-        append text "meas tran pad_first avg v(pad) from=3.3u to=3.45u\n"
-        append text "meas tran pad_second avg v(pad) from=5.3u to=5.45u\n"
-        foreach measure {out_clamped out_ref out_first out_second pad_first pad_second} {
+        append text "reset\noption temp=$temperature\ntran 1n $stop\n"
+        foreach measure $measures {
+            append text [dict get {
+                out_clamped "meas tran out_clamped avg v(out) from=1.2u to=1.4u"
+                out_ref "meas tran out_ref avg v(xdut.xchannel.out_ref) from=1.2u to=1.4u"
+                out_first "meas tran out_first avg v(out) from=3.3u to=3.45u"
+                out_second "meas tran out_second avg v(out) from=5.3u to=5.45u"
+                pad_first "meas tran pad_first avg v(pad) from=3.3u to=3.45u"
+                pad_second "meas tran pad_second avg v(pad) from=5.3u to=5.45u"
+            } $measure]\n
+        }
+        foreach measure $measures {
             append text "echo \"result ${name}_$measure \$&$measure\"\n"
         }
         append text "destroy all\n"
@@ -313,15 +434,17 @@ proc trim::main {} {
     set search [read_search [file join $directory search.txt] 1.8]
     set code [dict get $search code]
 
-    # code 16 first, then the found code at nominal, the supply ends and the temperature ends
+    # code 16 first, then the found code at nominal and at each pair of supply
+    # and temperature ends; vdd5 stays at the corner's value
     set conditions [list \
         untrimmed 1.8 27 [bits 16] \
         nominal 1.8 27 [bits $code] \
-        low_supply 1.62 27 [bits $code] \
-        high_supply 1.98 27 [bits $code] \
-        cold 1.8 0 [bits $code] \
-        hot 1.8 85 [bits $code]]
-    measure_deck $directory $code $conditions
+        low_cold 1.62 0 [bits $code] \
+        low_hot 1.62 85 [bits $code] \
+        high_cold 1.98 0 [bits $code] \
+        high_hot 1.98 85 [bits $code]]
+    set spans [list span_low [bits 0] span_high [bits 31]]
+    measure_deck $directory $conditions $spans
     cd $directory
     set results [run_ngspice trim_measure.sp trim_measure.log]
     cd $current
@@ -334,16 +457,26 @@ proc trim::main {} {
         }
         dict set rows $name $row
     }
+    foreach {name bits} $spans {
+        set pair {}
+        foreach measure {out_clamped out_ref} {
+            lappend pair [result $results ${name}_$measure]
+        }
+        dict set rows $name $pair
+    }
     set trimmed {}
-    foreach name {low_supply high_supply cold hot} {
+    foreach name {low_cold low_hot high_cold high_hot} {
         lappend trimmed [dict get $rows $name]
     }
     set figures [summary [dict get $rows untrimmed] $trimmed]
-    set nominal [summary [dict get $rows nominal] [list [dict get $rows nominal]]]
+    set nominal [offset [dict get $rows nominal]]
+    set span [span [dict get $rows nominal] [dict get $rows untrimmed] [dict get $rows span_low] [dict get $rows span_high]]
 
     puts "offset_mv = [format %.4f [dict get $figures offset_mv]]"
     puts "offset_untrimmed_mv = [format %.4f [dict get $figures offset_untrimmed_mv]]"
-    puts "offset_nominal_mv = [format %.4f [dict get $nominal offset_untrimmed_mv]]"
+    puts "offset_nominal_mv = [format %.4f $nominal]"
+    puts "dac_span_low_mv = [format %.4f [dict get $span dac_span_low_mv]]"
+    puts "dac_span_high_mv = [format %.4f [dict get $span dac_span_high_mv]]"
     puts "trim_code = $code"
     puts "hold_errors = [dict get $search hold_errors]"
     if {[dict get $search hold_errors] > 0} {

@@ -406,7 +406,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CORF model=cap_mim_m3_1 W=70
 C {lab_pin.sym} 500 670 0 1 {name=l277 sig_type=std_logic lab=out_ref}
 C {lab_pin.sym} 500 730 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {10 pF, near the 10 pF on out, so comparator kickback moves both alike} 540 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=MRD L=5.1 W=6.45 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=MRD L=5.1 W=7.09 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

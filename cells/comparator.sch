@@ -11,7 +11,7 @@ C {opin.sym} -500 -80 0 0 {name=p4 lab=out}
 C {iopin.sym} -500 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -500 0 0 0 {name=p6 lab=vss}
 T {strongarm, precharged high while clk is low} -100 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MT L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MT L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 600 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 220 630 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M1 L=1 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M1 L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 120 370 0 1 {name=l5 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 80 400 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 430 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 400 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 370 0 1 {name=l9 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 280 400 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 430 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {lvt pair 20/1: area for offset, inputs near 0.5 V} -100 460 0 0 0.2 0.2 {}
+T {lvt pair 40/1: area for offset, and current to decide within one strobe with out_ref at 0.39 V (ss_cold)} -100 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M3 L=0.3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

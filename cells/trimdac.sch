@@ -15,7 +15,7 @@ C {opin.sym} -400 80 0 0 {name=p8 lab=trim_b}
 C {iopin.sym} -400 120 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p10 lab=vss}
 T {bit 4, 16 units} -100 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MU1 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MU1 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MU2 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MU2 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l5 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 80 0 0 0 {name=l6 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 120 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MU3 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MU3 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l9 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 220 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MU4 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MU4 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l13 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 320 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MU5 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MU5 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l17 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 380 0 0 0 {name=l18 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 420 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MU6 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MU6 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 520 30 0 1 {name=l21 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 480 0 0 0 {name=l22 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 520 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MU7 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MU7 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l25 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 620 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MU8 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MU8 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 720 30 0 1 {name=l29 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 720 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MU9 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MU9 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l33 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 780 0 0 0 {name=l34 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 820 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MU10 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MU10 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l37 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 880 0 0 0 {name=l38 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 920 -30 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MU11 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MU11 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1020 30 0 1 {name=l41 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 980 0 0 0 {name=l42 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1020 -30 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MU12 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MU12 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1120 30 0 1 {name=l45 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 1080 0 0 0 {name=l46 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1120 -30 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MU13 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MU13 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l49 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 1180 0 0 0 {name=l50 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1220 -30 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MU14 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MU14 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1320 30 0 1 {name=l53 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1320 -30 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MU15 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MU15 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1420 30 0 1 {name=l57 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 1380 0 0 0 {name=l58 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 1420 -30 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MU16 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MU16 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -166,7 +166,7 @@ C {sky130_stdcells/inv_1.sym} 2350 0 0 0 {name=xbuf4 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 2310 0 0 0 {name=l75 sig_type=std_logic lab=trim4_inv}
 C {lab_pin.sym} 2390 0 0 1 {name=l76 sig_type=std_logic lab=trim4_buf}
 T {bit 3, 8 units} -100 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MU17 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MU17 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l77 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} -20 300 0 0 {name=l78 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 20 270 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=MU18 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=MU18 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 120 330 0 1 {name=l81 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 80 300 0 0 {name=l82 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 120 270 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 300 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MU19 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MU19 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 220 330 0 1 {name=l85 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 180 300 0 0 {name=l86 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 220 270 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 300 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MU20 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MU20 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 320 330 0 1 {name=l89 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 280 300 0 0 {name=l90 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 320 270 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 300 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MU21 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MU21 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l93 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 380 300 0 0 {name=l94 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 420 270 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 300 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=MU22 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=MU22 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 520 330 0 1 {name=l97 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 480 300 0 0 {name=l98 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 520 270 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 300 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MU23 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MU23 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l101 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 580 300 0 0 {name=l102 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 620 270 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MU24 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MU24 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -253,7 +253,7 @@ C {sky130_stdcells/inv_1.sym} 2350 300 0 0 {name=xbuf3 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 2310 300 0 0 {name=l119 sig_type=std_logic lab=trim3_inv}
 C {lab_pin.sym} 2390 300 0 1 {name=l120 sig_type=std_logic lab=trim3_buf}
 T {bit 2, 4 units} -100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MU25 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MU25 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l121 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} -20 600 0 0 {name=l122 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 20 570 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=MU26 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=MU26 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 120 630 0 1 {name=l125 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} 80 600 0 0 {name=l126 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 120 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MU27 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MU27 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 220 630 0 1 {name=l129 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} 180 600 0 0 {name=l130 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 220 570 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 600 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MU28 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MU28 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -308,7 +308,7 @@ C {sky130_stdcells/inv_1.sym} 2350 600 0 0 {name=xbuf2 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 2310 600 0 0 {name=l147 sig_type=std_logic lab=trim2_inv}
 C {lab_pin.sym} 2390 600 0 1 {name=l148 sig_type=std_logic lab=trim2_buf}
 T {bit 1, 2 units} -100 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MU29 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MU29 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l149 sig_type=std_logic lab=steer1}
 C {lab_pin.sym} -20 900 0 0 {name=l150 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 20 870 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 900 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 900 0 0 {name=MU30 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 900 0 0 {name=MU30 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -347,7 +347,7 @@ C {sky130_stdcells/inv_1.sym} 2350 900 0 0 {name=xbuf1 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 2310 900 0 0 {name=l167 sig_type=std_logic lab=trim1_inv}
 C {lab_pin.sym} 2390 900 0 1 {name=l168 sig_type=std_logic lab=trim1_buf}
 T {bit 0, 1 units} -100 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MU31 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MU31 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 2310 1200 0 0 {name=l183 sig_type=std_logic lab=trim0_inv}
 C {lab_pin.sym} 2390 1200 0 1 {name=l184 sig_type=std_logic lab=trim0_buf}
 T {half unit: two units in series, always into trim_b} -100 1380 0 0 0.2 0.2 {}
 T {stacked rather than narrowed, so it keeps the units' width and edges and tracks them} -100 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MH1 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MH1 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l185 sig_type=std_logic lab=half}
 C {lab_pin.sym} -20 1500 0 0 {name=l186 sig_type=std_logic lab=vbp_dac}
 C {lab_pin.sym} 20 1470 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1500 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1500 0 0 {name=MH2 L=5.1 W=4.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1500 0 0 {name=MH2 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 1930 1500 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1970 1470 0 1 {name=l195 sig_type=std_logic lab=steerh}
 C {lab_pin.sym} 1970 1500 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {always on, so the half unit sees the drain voltage of the others} 1900 1560 0 0 0.2 0.2 {}
-T {units 4.1/5.1 lvt on the tail's gate, about 1.1 uA each at tt} 1100 -260 0 0 0.2 0.2 {}
+T {units 4.5/5.1 lvt on the tail's gate, about 1.2 uA each at tt} 1100 -260 0 0 0.2 0.2 {}
 T {lvt and biased like the tail, so the unit follows the tail current and the step follows gm1} 1100 -230 0 0 0.2 0.2 {}
-T {a code step moves one unit from trim_b to trim_a, 0.65 to 1 mV at the input, so the span covers 10 mV at every corner} 1100 -200 0 0 0.2 0.2 {}
+T {a code step moves one unit from trim_b to trim_a, 0.73 to 1.1 mV at the input, so the span covers 10 mV at every corner} 1100 -200 0 0 0.2 0.2 {}
 T {inverter pairs give each steering pair true and complement edges from kit gates} 1100 -170 0 0 0.2 0.2 {}

@@ -159,11 +159,12 @@ Trim DAC span and its share of the load
 
 The wider pair and the tail at half its former current density cut the trim span to +/-3.2 mV at ff_cold,
 because the units mirror vbp and the step is a unit's current over gm1 (DAC deck of the channel: out -
-out_ref at codes 0, 16 and 31 referred to the input, scratch copy with the crossing corners). The units are
-now 4.1/5.1, which gives at least +/-10.2 mV at every corner and crossing. Their 50 uA would then raise the
-load drop by about 9% and the second stage's current by about 30%, so the replica load in biasgen also
-carries a tenth of half the DAC current (MRD, 1.575 units), and the loop sets the tail so that the whole
-drop equals V_GS.
+out_ref at codes 0, 16 and 31 referred to the input, scratch copy with the crossing corners). The units were
+first made 4.1/5.1, which left 10.2 mV at the high end at ff_cold, and are now 4.5/5.1, which gives at least
+11.0 mV each way at every corner and crossing (ff_cold is the narrowest) with a step of 0.73 to 1.1 mV.
+Their 55 uA would raise the load drop by about 10% and the second stage's current by about 30%, so the
+replica load in biasgen also carries a tenth of half the DAC current (MRD, 1.575 units), and the loop sets
+the tail so that the whole drop equals V_GS.
 
 Output common mode fell with the ratio
 --------------------------------------
@@ -190,8 +191,8 @@ A receive enabled while the pad was still at 8 V reached 1.517 V at lna_in at fs
 lna_in, following the pad, pushed gate5 and vlim above the on-level through the switch's gate capacitance,
 and the two narrow diodes that set vlim gave way. The diodes are now 6 um wide, so vlim sits near 2.3 V and
 holds under that coupling, and the early case reaches at most 1.35 V at fs with vdd5 of 5.5 V (pulse bench
-at the fs crossing) and 1.33 V at the five corners. The switch's on-resistance rose from 43 to 51 Ohm at
-ss_hot, which adds about 0.1 nV/rtHz. The case is now the project's own row early_receive_input.
+at the fs crossing) and 1.33 V at the five corners. The lower gate drive raised the switch's on-resistance
+by about 11%, which adds about 0.1 nV/rtHz. The case is now the project's own row early_receive_input.
 
 Bias amplifier tail in triode
 -----------------------------
@@ -206,3 +207,55 @@ Capacitor bottom plates
 The Miller capacitor's bottom plate (metal3) sat on trim_b and the vbp decoupler's on vbp, so each carried
 its plate's capacitance to the substrate onto a sensitive node. The Miller capacitor now has its bottom
 plate on out and the decoupler on vdd.
+
+Trimmed offset at the combined ends
+-----------------------------------
+
+The trim bench re-measured the found code at 1.62 and 1.98 V at 27 C and at 0 and 85 C at 1.8 V, never at
+the combined ends of supply and temperature. It now re-measures at the four pairs (1.62 or 1.98 V with 0 or
+85 C), with vdd5 at the corner's value, and prints the trim DAC's reach at codes 0 and 31 against code 16,
+referred to the input. On 3 samples each the trimmed offset is 0.26 to 0.93 mV at tt and 0.71 to 1.23 mV at
+ss_cold, with a reach of -13.8 to +13.0 mV at tt (trim bench, scratch copy, extracted core).
+
+Reset of the search never acted
+-------------------------------
+
+d_cosim starts every input of trim_sar at 0, so a reset held low from time zero gave the logic no falling
+edge, and the outputs read trim 00000 until start, where the search began only because the state fell to
+its default branch (search table of the trim bench, tt). The reset now starts high, falls at 20 ns and is
+released at 75 ns, between clock edges, and the bench fails unless trim reads 10000 with cmp_clk and done
+low before start.
+
+A .vvp that does not load
+-------------------------
+
+A missing or mismatched .vvp only makes ngspice print 'Unable to open input file' or 'mismatched
+XSPICE/co-simulator input counts', and a failed load usually leaves ngspice waiting for ever inside the
+co-simulation shim (5 of 6 tries with a missing file). The trim bench reads ngspice's output as it comes and
+stops the run with a failure at either line (unit tests with a missing and with a mismatched .vvp).
+
+Gate-hold figure refused
+------------------------
+
+The keeper holds gate5 to within 2 to 10 uV over 5 ms, and signoff took 0.011 mV against the 50 mV limit for
+a figure without its unit prefix. The bench now declares gate5_droop_mv as printed in mV, which is the form
+signoff asks for. The row is met at every corner (gate-hold bench).
+
+Switch on-resistance read low
+-----------------------------
+
+The noise bench took ron from the source current at 3.5 MHz, where the pad's capacitance takes about half
+of it, and the current at the switch's lna_in terminal reads high instead, because gate5, held by its
+keeper alone, follows the signal through the gate capacitance. ron is now taken at 1 kHz, where Rb carries
+the current and the source current equals the switch current to within 1e-5: 51.2 Ohm at tt against 46.8
+Ohm from 1/gds, the rest being the kit's source and drain resistance (noise bench and a scratch copy with a
+probe in series with the switch, tt).
+
+Comparator reference and its speed
+----------------------------------
+
+The comparator bench drove its reference through 2 kOhm at 0.5 V. It now takes out_ref from biasgen, with
+its string resistance and decoupling, and prints the kickback on it (2.2 to 3.5 mV). At ss_cold out_ref is
+0.39 to 0.43 V, where the 20/1 lvt pair is weakly on, and one sample of 20 did not decide within the 100 ns
+strobe (comparator bench, ss_cold, 20 samples). The pair is now 40/1 and the clocked tail 8/0.15, so every
+sample decides in 26 to 70 ns at 1 mV of overdrive, and the sigma at ss_cold is 1.23 mV (the same bench).

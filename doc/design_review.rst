@@ -110,3 +110,80 @@ and the limits it includes.
      - out_ref/vin_ref equals 1 + Rf/Rg, with the mirror carrying the feedback current. The closed-loop DC
        gain is used only to refer offsets to the input.
      - row systematic_offset (own row); trim bench prints offset_untrimmed_mv
+
+Review of the first landing
+---------------------------
+
+The channel as first built was read at a design review, and single benches were re-run at the crossings
+that the ranges allow. The locked corners changed with it: both slow corners now have low-resistance poly,
+ff_cold (fast, 1.98 V, 0 C, high-resistance poly) was added, and the trimmed offset is re-measured at the
+pairs of supply and temperature ends. The design notes give each fix with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - Slow, 1.62 V, 0 C with low-resistance poly: the replica loop raises the tail to 656 uA, which sits
+       85 mV into triode, the mirror's cascode is barely saturated, and psrr is 25.84 dB against 26.
+     - serious
+     - Pair halves W = 40, so V_SG falls by about 90 mV, and the tail and its replica at half their former
+       density. The tail keeps 115 mV above V_DSAT at ss_cold.
+     - row psrr at ss_cold; ``make crossings``
+   * - 16
+     - Slow, 1.62 V, 85 C with low poly: echo gain 19.01 dB and recovery 9.5 mV, with 8.6 to 15 dB of loop
+       gain; fast and cold with high poly reaches 20.59 dB.
+     - serious
+     - Rf + Rg of 22 units of about 730 Ohm, mirror at L = 2 and the wider pair raise the loop gain to 17 to
+       23 dB; Rf/Rg of 10; out kept near 0.5 V by the string current.
+     - rows echo_typical, echo and recovery at ss_hot and ff_cold; ``make crossings``
+   * - 17
+     - The trim bench re-measures supply and temperature one at a time, and the supply drift is about
+       -1 mV from 1.8 to 1.62 V, twice its budget.
+     - serious
+     - Re-measure at the four pairs of ends. The tail is saturated at every corner and the mirror at L = 2
+       halves the systematic drift.
+     - row offset_trimmed; ``make mismatch``
+   * - 18
+     - trim_sar's reset never acts in the trim bench, because d_cosim starts its inputs at 0 and the reset
+       is held low from time zero.
+     - moderate
+     - Reset driven high, then low, released between clock edges; the bench fails unless the outputs read
+       their reset values before start.
+     - trim bench
+   * - 19
+     - A missing or wrong .vvp only prints a line, and ngspice exits 0 or waits for ever.
+     - moderate
+     - The trim bench fails at either line of d_cosim and stops that ngspice.
+     - unit tests in tests/trim.test
+   * - 20
+     - gate_hold's droop of about 0.01 mV is read by signoff as a figure without its unit prefix, and the
+       row fails at ff_cold.
+     - minor
+     - The bench declares the figure as printed in mV.
+     - row gate_hold at every corner
+   * - 21
+     - The early-receive case reaches 1.517 V at lna_in at fs with vdd5 of 5.5 V, because the pad's edge
+       pushes gate5 above its on-level.
+     - moderate
+     - The diodes that set vlim are four times wider, so vlim holds near 2.3 V; vlim's source is twice as
+       strong, so it recovers before the clamp opens.
+     - row early_receive_input (own row) at every corner and vdd5; ``make crossings``
+   * - 22
+     - biasgen's amplifier tail is in triode at every corner; the noise bench reads the switch's
+       on-resistance low; the Miller and vbp capacitors' bottom plates sit on trim_b and vbp.
+     - minor
+     - Bias mirrors 12/2 and amplifier pair 12/1; ron taken at 1 kHz, where the source current is the
+       switch current; bottom plates on out and vdd.
+     - biasgen bench (row bias_stability); noise bench; lna_core's layout and LVS
+   * - 23
+     - The comparator bench drives its reference through 2 kOhm at 0.5 V, while out_ref comes from the
+       string at 0.39 to 0.57 V; at ss_cold one sample of 20 then fails to decide within the strobe.
+     - minor
+     - out_ref from biasgen in the bench; comparator pair 40/1 and clocked tail 8/0.15.
+     - row comparator_offset at every corner

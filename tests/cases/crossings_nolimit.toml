@@ -1,0 +1,6 @@
+kind = "models"
+
+[[spec]]
+name = "bandwidth"
+figure = "ac.bw_mhz"
+unit = "MHz"

@@ -3,7 +3,8 @@
 clampreceiver is the receive channel of one element of a 2D CMUT array, a hard macro on SKY130. During
 transmit a 5 V NMOS switch isolates the element pad and a clamp holds the amplifier input at its bias.
 During receive the switch connects the pad to a non-inverting two-stage amplifier with a resistor-loaded
-pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. A 5-bit
+pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. The amplifier
+core is drawn in Magic, and every figure of the channel is simulated on its extracted netlist. A 5-bit
 current-steering DAC, a StrongARM comparator and a successive-approximation search null the amplifier's
 offset once, at production test.
 
@@ -25,12 +26,12 @@ offset once, at production test.
 | block | file | content |
 |---|---|---|
 | trsw | cells/trsw.sch | series nfet_g5v0d10v5 (60/0.5), minimum clamp with a dummy, input protection by off devices |
-| gatedrv | cells/gatedrv.sch | level shifter, make-before-break clamp and gate5, gate5 on-level vlim from two g5v0d10v5 diodes, keeper of about 2 MOhm |
-| lna_core | cells/lna_core.sch | pfet_01v8 pair in four halves, res_high_po loads, nfet_01v8_lvt second stage with a cascoded pfet_01v8_lvt mirror, 0.6 pF Miller capacitor |
-| lna | spice/lna.spice | lna_core, Rf/Rg of 12 from one poly unit, Rb of about 2 MOhm |
-| trimdac | cells/trimdac.sch | 31 pfet_01v8_lvt units and a half unit biased from vbp, steered to trim_a or trim_b |
-| comparator | cells/comparator.sch | StrongARM with an nfet_01v8_lvt pair and a NAND latch |
-| biasgen | cells/biasgen.sch | iref mirrors, replica loop that sets the tail, reference string for vin_ref and out_ref, cascode bias vcas |
+| gatedrv | cells/gatedrv.sch | level shifter, make-before-break clamp and gate5, gate5 on-level vlim near 2.3 V from two wide g5v0d10v5 diodes, keeper of about 2 MOhm |
+| lna_core | cells/lna_core.sch, layout/lna_core.tcl | pfet_01v8 pair in four halves of 40/0.5 drawn as a cross-coupled quad, res_high_po loads, nfet_01v8_lvt second stage with a cascoded pfet_01v8_lvt mirror at L = 2, 0.6 pF Miller capacitor with its bottom plate on out |
+| lna | spice/lna.spice | lna_core, Rf/Rg of 10 from 22 units of one poly unit (about 16 kOhm in all), Rb of about 2 MOhm |
+| trimdac | cells/trimdac.sch | 31 pfet_01v8_lvt units of 4.5/5.1 and a half unit biased from vbp, steered to trim_a or trim_b |
+| comparator | cells/comparator.sch | StrongARM with a 40/1 nfet_01v8_lvt pair and a NAND latch |
+| biasgen | cells/biasgen.sch | iref mirrors, replica loop that sets the tail (with the trim DAC's share of the load), reference string for vin_ref and out_ref, cascode bias vcas |
 | clampreceiver | spice/clampreceiver.spice | the channel |
 | trim_sar | rtl/trim_sar.sv | 5-bit search, comparator strobe, done |
 
@@ -38,7 +39,7 @@ offset once, at production test.
 
 | port | direction | function |
 |---|---|---|
-| pad | inout | element pad, 0 to 8 V, at vin_ref (about 36 mV) in receive |
+| pad | inout | element pad, 0 to 8 V, at vin_ref (about 45 mV) in receive |
 | out | output | 0.5 V common mode, into 10 pF |
 | rx_en | input | high is receive |
 | trim4 to trim0 | input | DAC code, 16 is the centre |
