@@ -170,6 +170,25 @@ test typical-only-read {corners = ["tt"] marks a row typical only, and other lis
     lmap row $rows {dict get $row typical_only}
 } -result {1 0}
 
+test drawn-read {a [[cell]] with a layout is drawn, one with an empty layout is not} -body {
+    set path [file join [tcltest::temporaryDirectory] drawn.[pid].toml]
+    set channel [open $path w]
+    puts $channel "\[\[cell\]\]\nname = \"lna_core\"\nlayout = \"build/layout/lna_core.mag\"\n"
+    puts $channel "\[\[cell\]\]\nname = \"biasgen\"\nlayout = \"\"\n"
+    close $channel
+    set drawn [crossings::drawn_cells [list $path [crossings::read_toml $path]]]
+    file delete $path
+    set drawn
+} -result {lna_core}
+
+test drawn-words {a schematic run with a drawn core names its extraction} -body {
+    string match "*lna_core from its extracted layout*" [crossings::netlist_words schematic lna_core]
+} -result 1
+
+test undrawn-words {a schematic run with nothing drawn says so} -body {
+    string match "*no extracted layout*" [crossings::netlist_words schematic {}]
+} -result 1
+
 test verdicts {row lines of signoff sim are read, other lines are not} -body {
     crossings::read_verdicts "ac sf: bw_mhz=14.035\nrow bandwidth, met on the schematic: 14.0352 MHz (at least 7) at sf\nrow recovery, not measured: 1 of 4 runs gave no value\nNot a sign-off."
 } -result {bandwidth {{met on the schematic} {14.0352 MHz (at least 7) at sf}} recovery {{not measured} {1 of 4 runs gave no value}}}
