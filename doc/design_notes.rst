@@ -259,3 +259,23 @@ its string resistance and decoupling, and prints the kickback on it (2.2 to 3.5 
 0.39 to 0.43 V, where the 20/1 lvt pair is weakly on, and one sample of 20 did not decide within the 100 ns
 strobe (comparator bench, ss_cold, 20 samples). The pair is now 40/1 and the clocked tail 8/0.15, so every
 sample decides in 26 to 70 ns at 1 mV of overdrive, and the sigma at ss_cold is 1.23 mV (the same bench).
+
+Drawing the core
+----------------
+
+layout/lna_core.tcl draws lna_core on the kit's generators, and five faults were met on the way, each found
+by ``signoff run signoff/lna_core.toml``. Magic's ``load`` read back the cell of the previous run, so every
+run painted over the last one, and straps that the script no longer drew gave met1.2 errors; the script now
+deletes its own .mag files first. Full-length ring metal on two rows stacked by abutment put the corner
+contacts of both rings too close (mcon.2, met1.2), so the ring ties use 80% of the side. Rows stacked by
+abutment must split their devices alike, because swapping MPD and MPO in the second mirror row misaligned
+the shared ring's contacts (114 licon.2 errors in both decks). When the tail was folded into two rows, the
+second row's vbp track ended short of the first, which left its gates floating (LVS: 4 lvt devices against
+3), so every net that spans rows now has a metal3 trunk. And a netlist newer than its schematic but built
+before a change of the Miller capacitor's terminals kept make from rebuilding it, so LVS asked for the old
+plate order until the netlist was made again.
+
+The drawn core is 5660 um2 with 536 fF of wiring capacitance, the largest being vdd to vss (150 fF), the
+mirror gate to vdd (57 fF) and vbp to vdd (46 fF). On its extraction the gain at 3.5 MHz is 19.98 dB at tt
+against 19.97 dB on the schematic, and the core bench's bandwidth is 17.75 MHz at worst (ss_hot)
+(``signoff run signoff/lna_core.toml`` and the ac bench run alone at tt).

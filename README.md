@@ -93,30 +93,34 @@ that `make demo` draws (channel bench, tt, schematic).
 
 ## Use
 
-    make demo      # the channel at tt with the element model: figures, and the echo drawn to build/echo.png
-    make test      # what CI runs: every netlist, signoff run, the open items, the measurement tests
+    make demo        # the channel at tt with the element model: figures, and the echo drawn to build/echo.png
+    make test        # what CI runs: every netlist, the layout, signoff run on both configurations, the open items, the measurement tests
     make sim BENCH=pulse CORNER=ss_hot
+    make layout      # lna_core drawn into build/layout/ (.mag and GDS)
+    make crossings   # every bench once at the crossings that CI leaves out, table in doc/crossings.rst
+    make mismatch    # trim and comparator with more samples than CI, table in doc/mismatch.rst
 
 `make` alone netlists every schematic into build/. CI runs `.ci/run`, which installs what is missing and
-then runs `make test`.
-
-A whole CI run took 5 min 34 s of wall time on 8 cores, 5 min 22 s of it in `signoff run`.
-The longest bench is trim, about 45 s for each of its 30 samples. These are records of one run, not timed
-tests.
+then runs `make test`. `make crossings` and `make mismatch` run two simulations at a time, or JOBS of them,
+and end with a failure when a row is missed at a crossing or a sample fails, after writing their table.
 
 ## Tools
 
 - signoff, the sign-off command of this machine: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN
-  means that everything that failed is on the pending list.
-- ngspice 45 with d_cosim, Icarus Verilog 13, xschem, the sky130A kit under PDK_ROOT
-- tclsh 8.6 with tcltest, GNU make, gnuplot for the demo picture, rsync for the copy of the locked limits
+  means that everything that failed is on the pending list. It runs Magic, Netgen and KLayout for the drawn
+  core's DRC, LVS and extraction.
+- ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic 8.3, KLayout (the layout picture), the sky130A kit
+  under PDK_ROOT
+- tclsh 8.6 with tcltest and tcllib, GNU make, gnuplot for the demo picture, rsync for the copy of the locked limits
 
 ## Files
 
-cells/ holds the leaf schematics and symbols, spice/ the levels above them, benches/ the decks, the
-element and pulser models and the measurement code (measure.tcl, trim.tcl), rtl/ the search logic,
-signoff/ the configuration, the copy of the locked limits and the pending list, doc/ the design review,
-the design notes and the echo picture, and tests/ the measurement tests, their cases and the planted faults.
+cells/ holds the leaf schematics and symbols, spice/ the levels above them, layout/ the Magic script of
+lna_core and its picture's generator, benches/ the decks, the element and pulser models and the
+measurement code (measure.tcl, trim.tcl, crossings.tcl), rtl/ the search logic, signoff/ the two
+configurations, the copies of the locked limits and the pending list, doc/ the design review, the design
+notes, the crossing and mismatch tables and the pictures, and tests/ the measurement tests, their cases and
+the planted faults.
 
 The element model is the Mason model of a 25-cell element from I. Çiçek, "A Front-End Integrated Circuit
 for 3D Acoustic Imaging Using 2D Capacitive Micromachined Ultrasonic Transducer Arrays", M.Sc. thesis,
