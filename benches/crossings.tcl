@@ -20,7 +20,8 @@ namespace eval crossings {
         fs fs 1.8 27 typ
     }
 
-    variable mismatch_runs {trim:tt:50 trim:ss_cold:20 comparator:tt:100}
+    # ff_cold adds the corner where the trim DAC's reach is narrowest
+    variable mismatch_runs {trim:tt:50 trim:ss_cold:20 trim:ff_cold:10 comparator:tt:100}
     variable mismatch_figures {
         trim {offset_mv offset_untrimmed_mv dac_span_low_mv dac_span_high_mv}
         comparator {offset_mv}
@@ -1158,8 +1159,9 @@ proc crossings::mismatch_document {lines reasons netlists runs {drawn {}}} {
         fixed seeds that signoff draws."]
     append text [paragraph "All figures are in mV at the input. The trimmed offset (offset_mv of the trim bench)
         is the largest after trim over supply and temperature, and the offset before trim
-        (offset_untrimmed_mv) is taken at code 16. The span of the trim DAC is the offset at the input
-        at code 0 (dac_span_low_mv) and at code 31 (dac_span_high_mv). The comparator's row is judged on the
+        (offset_untrimmed_mv) is taken at code 16. The span of the trim DAC is its reach at the input
+        from code 16 to code 0 (dac_span_low_mv) and to code 31 (dac_span_high_mv), which must cover
+        10 mV each way. The comparator's row is judged on the
         sigma of its offset, the trimmed offset on every sample. A figure that a bench did not print is
         marked as not measured and counts as a failure."]
     append text [rst_table {figure corner samples min mean sigma max limit {over the limit}} $lines] "\n"
