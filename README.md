@@ -55,41 +55,61 @@ schematic, run alone with signoff sim before the bench was given its present seq
 
 ## Results
 
-Every figure is from the schematic, with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. All come from one `signoff run signoff/clampreceiver.toml` of the CI check (`.ci/run` with
-an empty HOME on a clean clone of commit 9d0c3c9), whose own table is build/signoff/clampreceiver/spec/table.md.
-The worst corner is over tt, ss_cold, ss_hot and ff_hot, with every vdd5 and rx_en delay of the pulse rows
-and every mismatch sample of the sampled rows.
+The amplifier core lna_core is simulated from its extracted layout (capacitance only); the switch, gate
+driver, trim DAC, comparator and bias generator are simulated from their schematics, with junction areas and
+estimated wire loads. signoff labels such runs "on the schematic", because not every block is drawn. All
+figures below come from one `signoff run` of each configuration in the CI check (`.ci/run` with an empty
+HOME on a clean clone of commit 1f4b885), whose own tables are build/signoff/NAME/spec/table.md. The worst
+is taken over the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold, with every vdd5 and rx_en delay of
+the pulse rows and every mismatch sample of the sampled rows.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| echo_typical | 19.5 to 20.5 dB | 20.13 dB | tt only | channel |
-| echo | 19 to 21 dB | 20.13 dB | 19.35 dB (ff_hot) | channel |
-| noise | 12 nV/rtHz or less | 7.26 | 8.50 (ff_hot) | noise |
-| bandwidth | 7 MHz or more | 14.3 MHz | 11.6 MHz (ss_hot) | ac |
-| phase_margin | 55 degrees or more | 100 | 98 (ss_cold) | loop |
-| psrr | 26 dB or more | 44.0 dB | 32.8 dB (ss_cold) | psrr |
-| offset_trimmed | 2.0 mV or less | 1.51 mV | 1.64 mV (ss_cold) | trim, 10 samples at tt, ss_cold, ff_hot |
-| pulse_input_low | -0.3 V or more | -0.146 V | -0.146 V (tt) | pulse |
-| pulse_input_high | 1.5 V or less | 0.128 V | 0.141 V (ss_cold) | pulse |
-| recovery | 10 mV or less | 2.91 mV | 7.11 mV (ff_hot) | pulse |
-| power | 2.2 mW or less | 2.17 mW | tt only | channel |
-| comparator_offset | sigma 5 mV or less | 2.05 mV | 2.10 mV (ff_hot) | comparator, 20 samples |
-| bias_stability | 45 degrees or more | 85 | 85 (ss_cold) | biasgen |
-| startup | 5 us or less | 2.11 us | 2.13 us (ss_hot) | startup |
-| gate_hold (own) | 50 mV or less | 0.005 mV | 0.005 mV (tt) | gatehold |
-| systematic_offset (own) | 3.5 mV or less | 1.98 mV | 2.71 mV (ff_hot) | ac |
-| noise_stretch (stretch) | 8 nV/rtHz or less | 7.26 | 8.50, missed at ff_hot and ss_hot (8.33) | noise |
-| hd3 (stretch) | -40 dBc or less | -54.7 dBc | -48.5 dBc (ff_hot) | hd3 |
+| echo_typical | 19.5 to 20.5 dB | 19.99 dB | tt only | channel |
+| echo | 19 to 21 dB | 19.99 dB | 19.54 dB (ss_hot), 20.19 dB (ff_cold) | channel |
+| noise | 12 nV/rtHz or less | 6.72 | 7.46 (ff_hot) | noise |
+| bandwidth | 7 MHz or more | 22.0 MHz | 17.6 MHz (ss_hot) | ac |
+| phase_margin | 55 degrees or more | 80 | 78 (ff_cold) | loop |
+| psrr | 26 dB or more | 47.9 dB | 42.3 dB (ss_cold) | psrr |
+| offset_trimmed | 2.0 mV or less | 1.33 mV | 1.40 mV (ss_cold) | trim, 10 samples at tt, ss_cold, ff_hot, ff_cold |
+| pulse_input_low | -0.3 V or more | -0.117 V | -0.123 V (ff_cold) | pulse |
+| pulse_input_high | 1.5 V or less | 0.113 V | 0.118 V (ff_cold) | pulse |
+| recovery | 10 mV or less | 4.05 mV | 4.76 mV (ss_cold) | pulse |
+| power | 2.2 mW or less | 2.00 mW | tt only | channel |
+| comparator_offset | sigma 5 mV or less | 1.31 mV | 1.33 mV (ff_hot) | comparator, 20 samples |
+| bias_stability | 45 degrees or more | 81 | 79 (ff_cold) | biasgen |
+| startup | 5 us or less | 2.09 us | 2.10 us (ss_hot) | startup |
+| gate_hold (own) | 50 mV or less | 0.008 mV | 0.010 mV (ss_cold) | gatehold |
+| systematic_offset (own) | 3.5 mV or less | 0.10 mV | 0.37 mV (ss_hot) | ac |
+| early_receive_input (own) | 1.5 V or less | 1.28 V | 1.33 V (ss_cold, vdd5 5.5 V) | pulse |
+| noise_stretch (stretch) | 8 nV/rtHz or less | 6.72 | 7.46 (ff_hot) | noise |
+| hd3 (stretch) | -40 dBc or less | -59.2 dBc | -47.9 dBc (ss_hot) | hd3 |
 
-The rows model_gain, logic_bench, logic_reset, flow_violations and flow_slack are not built yet and stand
-in signoff/pending, with the layout of lna_core and the datasheet. The planted fault (Rf and Rg exchanged)
-fails echo_typical, as it must. The same run printed an offset before trim of -2.5 to 4.8 mV over the
-samples, an input noise of 8.9 nV/rtHz with the element at the pad in place of the 200 Ohm source (tt), and
-an echo of 21.3 mV peak to peak at the pad and 213 mV at out (tt). With receive enabled 50 ns before the
-pulse ends, while the pad is still at 8 V, lna_in reached at most 1.48 V (ss_cold, vdd5 5.5 V), 23 mV
-inside the 1.5 V bound of the pulse rows, which that case does not judge. doc/echo.png is a copy of the picture
-that `make demo` draws (channel bench, tt, schematic).
+The drawn core (layout/lna_core.tcl, doc/lna_core.png) is 5660 um2 and passes the kit's KLayout deck and
+Magic's full DRC with no error, matches its schematic in LVS, and its own bench gives a -3 dB frequency of
+17.75 MHz at worst (ss_hot) against 7 MHz. That row stays open in signoff/pending with a reason that begins
+'tool:', because signoff holds a row of kind analog unmet while its bench uses an undrawn cell, and the
+row's biases come from biasgen's schematic. The planted faults are caught: Rf and Rg exchanged fails
+echo_typical, and one diagonal of the input quad strapped to the wrong drain fails LVS.
+
+The same run printed an offset before trim of -2.1 to 3.2 mV over the samples, a reach of the trim DAC from
+code 16 of at least -12.2 and +11.5 mV at every sampled corner (ff_cold is the narrowest), an input noise of
+8.57 nV/rtHz with the element at the pad in place of the 200 Ohm source (tt), and an echo of 21.1 mV peak
+to peak at the pad and 210 mV at out (tt). doc/echo.png is a copy of the picture that `make demo` draws
+(channel bench, tt, extracted core).
+
+Outside CI, `make crossings` ran every bench once at six crossings of process, supply, temperature and poly
+that the five corners leave out, with vdd5 at both ends (doc/crossings.rst, commit 795fb1e). Every row is met
+there. The least margins are the echo at 19.58 dB (fast, 1.62 V, 85 C, low poly), the early-receive case at
+1.35 V (fs, vdd5 5.5 V) and the stretch noise row at 7.96 nV/rtHz (slow, 1.62 V, 85 C, high poly), which is
+the only line under 10% of its limit. `make mismatch` ran the trim bench with 50 samples at tt, 20 at
+ss_cold and 10 at ff_cold, and the comparator with 100 samples at tt (doc/mismatch.rst, commit 03671dc).
+The trimmed offset is at most 1.54 mV at tt, 1.40 mV at ss_cold and 1.11 mV at ff_cold, the offset before
+trim spans -2.9 to 3.2 mV, the trim DAC reaches at least 11.5 mV each way from code 16 (ff_cold), and the
+comparator's offset has a sigma of 1.15 mV about a mean of -1.28 mV.
+
+The rows model_gain, logic_bench, logic_reset, flow_violations and flow_slack are not built yet and stand in
+signoff/pending, with the model and logic faults and the datasheet.
 
 ## Use
 
@@ -103,6 +123,10 @@ that `make demo` draws (channel bench, tt, schematic).
 `make` alone netlists every schematic into build/. CI runs `.ci/run`, which installs what is missing and
 then runs `make test`. `make crossings` and `make mismatch` run two simulations at a time, or JOBS of them,
 and end with a failure when a row is missed at a crossing or a sample fails, after writing their table.
+
+A whole CI run took 19 min 39 s of wall time on 8 cores, 19 min of it in `signoff run` of the channel,
+while a mismatch run held three of the cores for its first half. The longest bench is trim, about 85 core
+seconds for each of its 40 samples. These are records of one run, not timed tests.
 
 ## Tools
 
