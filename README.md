@@ -124,9 +124,9 @@ signoff/pending, with the model and logic faults and the datasheet.
 then runs `make test`. `make crossings` and `make mismatch` run two simulations at a time, or JOBS of them,
 and end with a failure when a row is missed at a crossing or a sample fails, after writing their table.
 
-A whole CI run took 19 min 39 s of wall time on 8 cores, 19 min of it in `signoff run` of the channel,
-while a mismatch run held three of the cores for its first half. The longest bench is trim, about 85 core
-seconds for each of its 40 samples. These are records of one run, not timed tests.
+A whole CI run took 12 min 18 s of wall time on 8 cores alone (clean clone of commit c08f82d, whose
+figures equal those of 1f4b885), 11 min 38 s of it in `signoff run` of the channel. The longest bench is
+trim, about 85 core seconds for each of its 40 samples. These are records of one run, not timed tests.
 
 ## Tools
 
