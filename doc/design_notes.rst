@@ -126,8 +126,8 @@ Tail in triode at slow and cold
 With low-resistance poly at ss_cold the replica loop raises the tail to 656 uA, because the load resistors
 are 15% low while the second stage's V_GS is at its highest. The pair halves (W = 20, gm/Id near 5.6) then
 needed a V_SG of 1.37 V, which left the 200/1 tail a V_SD of 0.216 V against a V_DSAT of 0.301 V, and the
-mirror's cascode 21 mV above its V_DSAT. psrr was 25.84 dB against 26 (operating-point deck of the channel
-in receive and the psrr bench, ss_cold, run alone with ``signoff sim``). The pair halves are now W = 40
+mirror's cascode 21 mV above its V_DSAT. psrr was 25.84 dB against 26 (a scratch operating-point deck of the
+channel in receive, outside the project, and the psrr bench, ss_cold, each run alone with ``signoff sim``). The pair halves are now W = 40
 (gm/Id near 8.5 at tt), which lowers V_SG by about 90 mV, and the tail is 400/1, with its replica MRT at
 20/1 and MRP at 8/0.5. At ss_cold the tail now has 115 mV above V_DSAT and the cascode 65 mV, and psrr is
 43.7 dB (psrr bench at the five corners, run alone). The first stage gains about 14 dB rather than 10 dB,
@@ -198,7 +198,7 @@ Bias amplifier tail in triode
 -----------------------------
 
 The bias amplifier's tail MN2 sat 50 to 80 mV below its V_DSAT at every corner, so it ran on 7.6 to 7.9 uA
-rather than 10 (operating-point deck). MN0, MN1 and MN2 are now 12/2 and the amplifier pair 12/1, which
+rather than 10 (the same scratch operating-point deck, at every corner). MN0, MN1 and MN2 are now 12/2 and the amplifier pair 12/1, which
 puts MN2 46 to 52 mV into saturation at 9.3 uA.
 
 Capacitor bottom plates
@@ -215,7 +215,8 @@ The trim bench re-measured the found code at 1.62 and 1.98 V at 27 C and at 0 an
 the combined ends of supply and temperature. It now re-measures at the four pairs (1.62 or 1.98 V with 0 or
 85 C), with vdd5 at the corner's value, and prints the trim DAC's reach at codes 0 and 31 against code 16,
 referred to the input. On 3 samples each the trimmed offset is 0.26 to 0.93 mV at tt and 0.71 to 1.23 mV at
-ss_cold, with a reach of -13.8 to +13.0 mV at tt (trim bench, scratch copy, extracted core).
+ss_cold, and the DAC reaches at least 13.8 mV down and 13.0 mV up from code 16 at tt (trim bench, 3 samples at
+each corner, on a scratch copy of the project, extracted core).
 
 Reset of the search never acted
 -------------------------------
