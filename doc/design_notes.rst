@@ -150,7 +150,7 @@ Offset followed the supply through the mirror
 
 MPO's V_SD follows vdd while MPD's is its own V_SG, so with the mirror at L = 1 the balance of the second
 stage moved by 0.22 to 0.30 mV at the input from 1.8 to 1.62 V, and by 0.4 to 0.5 mV from 1.8 V and 27 C
-to 1.98 V and 85 C (ac bench with out - out_ref printed with its sign, swept over supply and temperature).
+to 1.98 V and 85 C (a scratch copy of the ac bench that prints out - out_ref with its sign, swept over supply and temperature).
 MPD and MPO are now at L = 2, which halves that drift. The tail, now in saturation at every corner, no
 longer moves the first stage with the supply either.
 
