@@ -12,13 +12,15 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtrimh trimh 0 0
+vstby stby 0 0
 vclk cmp_clk 0 0
 
 vsource source 0 0
 rsource source coupled 200
 ccouple coupled pad 1u
 
-xdut pad out out vbp_driver vbp rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0
+xdut pad out out vbp_driver vbp rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0
 + clampreceiver_open
 cload out 0 10p
 ccmp cmp_out 0 5f

@@ -12,7 +12,8 @@ cinp inp 0 10p
 * out_ref from biasgen itself, so the comparator's reference sees the string's
 * source resistance and the CORF decoupling, as in the channel
 iiref vdd iref 10u
-xbias iref vbp vbp vin_ref inn vcas vdd 0 biasgen
+vstby stby 0 0
+xbias iref stby vbp vbp vin_ref inn vcas vdd 0 biasgen
 cw_out_ref inn 0 30f
 
 * strobe from the logic through a kit gate, one 10 MHz cycle high in ten

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 iiref vdd iref 10u
 
 * bias from biasgen, its bias line and amplifier output joined as in the channel
-xbias iref vbp vbp vin_ref out_ref vcas vdd 0 biasgen
+xbias iref stby vbp vbp vin_ref out_ref vcas vdd 0 biasgen
 
 * trim dac at code 16, comparator idle
 vtrim4 trim4 0 {vdd}
@@ -13,8 +13,10 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtrimh trimh 0 0
+vstby stby 0 0
 vclk cmp_clk 0 0
-xdac trim4 trim3 trim2 trim1 trim0 vbp trim_a trim_b vdd 0 trimdac
+xdac trim4 trim3 trim2 trim1 trim0 trimh vbp trim_a trim_b vdd 0 trimdac
 xcmp out out_ref cmp_clk cmp_out vdd 0 comparator
 ccmp cmp_out 0 5f
 

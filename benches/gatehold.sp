@@ -9,8 +9,9 @@ cref vin_ref 0 20p
 
 vrx rx_drive 0 pwl(0 0 1u 0 1.002u {vdd})
 rrx rx_drive rx_en 100
+rstby stby 0 100
 
-xdrv rx_en gate5 clamp vdd vdd5 0 gatedrv
+xdrv rx_en stby gate5 clamp vdd vdd5 0 gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd 0 trsw
 * the element as its port capacitance, since it has no DC path and its water line forces
 * sub-nanosecond steps through all 5 ms

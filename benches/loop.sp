@@ -12,6 +12,8 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtrimh trimh 0 0
+vstby stby 0 0
 vclk cmp_clk 0 0
 
 vsource source 0 0

@@ -451,6 +451,8 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtrimh trimh 0 0
+vstby stby 0 0
 vclk cmp_clk 0 0
 }]
 }
@@ -462,17 +464,17 @@ proc model::loop_deck {directory} {
     set text "amplifier open loop, broken at inn for ac and closed for dc\n"
     append text [header]
     append text {
-.subckt model_channel_open pad out drive rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref
+.subckt model_channel_open pad out drive rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref
 + vdd vdd5 vss
-xdrv rx_en gate5 clamp vdd vdd5 vss gatedrv
+xdrv rx_en stby gate5 clamp vdd vdd5 vss gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
 xcore lna_in inn out vbp vcas trim_a trim_b vdd vss lna_core
 xfeedback out feedback vss lna_feedback
 xinput lna_in vin_ref vss lna_bias
 lbreak feedback inn 1k
 cbreak inn drive 1
-xbias iref vbp vbp vin_ref out_ref vcas vdd vss biasgen
-xdac trim4 trim3 trim2 trim1 trim0 vbp trim_a trim_b vdd vss trimdac
+xbias iref stby vbp vbp vin_ref out_ref vcas vdd vss biasgen
+xdac trim4 trim3 trim2 trim1 trim0 trimh vbp trim_a trim_b vdd vss trimdac
 xcmp out out_ref cmp_clk cmp_out vdd vss comparator
 cw_inn feedback vss 10f
 cw_lna_in lna_in vss 15f
@@ -489,7 +491,7 @@ vsource source 0 0
 rsource source coupled 200
 ccouple coupled pad 1u
 vdrive drive 0 dc 0 ac 1
-xdut pad out drive rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 model_channel_open
+xdut pad out drive rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 model_channel_open
 cload out 0 10p
 ccmp cmp_out 0 5f
 
@@ -527,7 +529,7 @@ ccouple coupled pad 1u
 vlevel level 0 0
 rlevel level pad 1e12 noisy=0
 
-xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
+xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
 ccmp cmp_out 0 5f
 
@@ -609,11 +611,13 @@ rtrim3 trim3 0 100
 rtrim2 trim2 0 100
 rtrim1 trim1 0 100
 rtrim0 trim0 0 100
+rtrimh trimh 0 100
+rstby stby 0 100
 rclk cmp_clk 0 100
 
 xpulser pad 0 pulser
 xelement pad 0 element
-xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
+xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
 ccmp cmp_out 0 5f
 

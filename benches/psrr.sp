@@ -13,12 +13,14 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtrimh trimh 0 0
+vstby stby 0 0
 vclk cmp_clk 0 0
 
 * the echo enters as a current into the element's port
 ipad 0 pad dc 0 ac 1u
 xelement pad 0 element
-xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
+xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
 ccmp cmp_out 0 5f
 

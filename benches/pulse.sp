@@ -28,11 +28,13 @@ rtrim3 trim3 0 100
 rtrim2 trim2 0 100
 rtrim1 trim1 0 100
 rtrim0 trim0 0 100
+rtrimh trimh 0 100
+rstby stby 0 100
 rclk cmp_clk 0 100
 
 xpulser pad 0 pulser start={pulse_start}
 xelement pad 0 element
-xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
+xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
 ccmp cmp_out 0 5f
 

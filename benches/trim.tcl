@@ -126,7 +126,11 @@ xbuffer0 trim_logic0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xstrobe strobe_logic 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
 xreceive rx_logic 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_1
 
-xdut pad out rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
+* awake, half unit on trim_b
+rtrimh trimh 0 100
+rstby stby 0 100
+
+xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
 cload out 0 10p
 
 * channel to the logic

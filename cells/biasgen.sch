@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=iref}
+C {ipin.sym} -600 -380 0 0 {name=pstby lab=stby}
 C {opin.sym} -600 -360 0 0 {name=p2 lab=vbp}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=vbp_dac}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=vin_ref}

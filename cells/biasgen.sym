@@ -14,6 +14,9 @@ L 4 80 -140 80 140 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=iref dir=in}
 L 7 -100 -100 -80 -100 {}
 T {iref} -75 -106 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=stby dir=in}
+L 7 -100 -80 -80 -80 {}
+T {stby} -75 -86 0 0 0.2 0.2 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=vbp dir=out}
 L 7 100 -100 80 -100 {}
 T {vbp} 75 -106 0 1 0.2 0.2 {}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -500 -400 0 0 {name=p1 lab=rx_en}
+C {ipin.sym} -500 -380 0 0 {name=pstby lab=stby}
 C {opin.sym} -500 -360 0 0 {name=p2 lab=gate5}
 C {opin.sym} -500 -320 0 0 {name=p3 lab=clamp}
 C {iopin.sym} -500 -280 0 0 {name=p4 lab=vdd}

@@ -9,6 +9,7 @@ C {ipin.sym} -400 -160 0 0 {name=p2 lab=trim3}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=trim2}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=trim1}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=trim0}
+C {ipin.sym} -400 -20 0 0 {name=ptrimh lab=trimh}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=vbp_dac}
 C {opin.sym} -400 40 0 0 {name=p7 lab=trim_a}
 C {opin.sym} -400 80 0 0 {name=p8 lab=trim_b}

@@ -26,6 +26,9 @@ T {trim1} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=trim0 dir=in}
 L 7 -100 60 -80 60 {}
 T {trim0} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=trimh dir=in}
+L 7 -100 80 -80 80 {}
+T {trimh} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vbp_dac dir=in}
 L 7 -100 100 -80 100 {}
 T {vbp_dac} -75 94 0 0 0.2 0.2 {}
