@@ -8,7 +8,7 @@ set tail   {w 10 l 1 nf 40 fold 2}
 set load_l 10.2
 set second {w 5.7 l 0.5 diode_nf 2 driver_nf 6}
 set cascode {w 4 l 0.5 nf 3}
-set mirror {w 4 l 2 diode_nf 8 output_nf 26 fold 2}
+set mirror {w 4 l 2 diode_nf 8 output_nf 26 fold 2 row_gap 0.6}
 set miller 17.3
 
 # metal3 trunks to the right of the rows, out first so the miller plate meets it on metal3
@@ -234,9 +234,11 @@ dict with second {
     set half_row [row_half_height nfet_01v8_lvt $w $l]
     set offset [expr {0.3 * $w}]
     set y [expr {$y - $half_row}]
+    set outer [expr {$driver_nf / 2}]
     set width [mos_row nfet_01v8_lvt $y $w $l [list \
+        [list MNO_1 $outer trim_b -1 vss out] \
         [list MND $diode_nf trim_a 1 vss cascode] \
-        [list MNO $driver_nf trim_b -1 vss out]] \
+        [list MNO_2 $outer trim_b -1 vss out]] \
         [list [list vss $offset] [list cascode 0] [list out -$offset]]]
     set middle_width [expr {max($middle_width, $width)}]
     set y [expr {$y - $half_row - $gap}]
@@ -278,20 +280,29 @@ rect metal4 [expr {$x - 1.0}] [expr {$strap_y - 0.3}] [expr {[trunk_x trim_b] + 
 via3 [trunk_x trim_b] $strap_y
 lappend reach(trim_b) $strap_y
 
-# mirror, with the same split in every row so that the shared ring contacts line up
+# mirror, the diode in the middle of each row; the output fingers of a row do not split
+# evenly, so the second row is the first one mirrored and the two rows share one centroid.
+# the rows' rings then break at different places, so the rows stand apart in one well
 dict with mirror {
     set half_row [row_half_height pfet_01v8_lvt $w $l]
     set offset [expr {0.3 * $w}]
-    set halves [list \
-        [list MPD [expr {$diode_nf / $fold}] mirror 1 vdd mirror] \
-        [list MPO [expr {$output_nf / $fold}] mirror 1 vdd out]]
+    set row_nf [expr {$output_nf / $fold}]
+    set short [expr {$row_nf / 2}]
+    set long [expr {$row_nf - $short}]
     for {set part 1} {$part <= $fold} {incr part} {
         set y [expr {$y - $half_row}]
-        set row {}
-        foreach half $halves { lappend row [lreplace $half 0 0 [lindex $half 0]_$part] }
-        mos_row pfet_01v8_lvt $y $w $l $row \
-            [list [list vdd $offset] [list mirror 0] [list out -$offset]]
+        lassign [expr {$part % 2 ? [list $short $long] : [list $long $short]}] left right
+        set row [list \
+            [list MPO_${part}L $left mirror 1 vdd out] \
+            [list MPD_$part [expr {$diode_nf / $fold}] mirror 1 vdd mirror] \
+            [list MPO_${part}R $right mirror 1 vdd out]]
+        set row_width [mos_row pfet_01v8_lvt $y $w $l $row \
+            [list [list vdd $offset] [list mirror 0] [list out -$offset]]]
         set y [expr {$y - $half_row}]
+        if {$part < $fold} {
+            rect nwell [expr {-$row_width - 0.3}] [expr {$y - $row_gap - 0.5}] 0.3 [expr {$y + 0.5}]
+            set y [expr {$y - $row_gap}]
+        }
     }
     set y [expr {$y - $gap}]
 }
