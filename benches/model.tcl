@@ -433,207 +433,16 @@ proc model::result {results name} {
     return [number [dict get $results $name] "result $name"]
 }
 
-proc model::header {} {
+# a run deck: the corner's models and cells, then the plain deck from benches/
+proc model::deck {directory name} {
     variable root
-    return [string map [list @HEADER@ [environment SIGNOFF_HEADER] @NETLIST@ [environment SIGNOFF_NETLIST] \
-        @ROOT@ $root] {.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/spice/clampreceiver.spice
-
-vdd vdd 0 {vdd}
-vdd5 vdd5 0 {vdd5}
-iiref vdd iref 10u
-
-* receive, code 16, comparator idle
-vrx rx_en 0 {vdd}
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vtrimh trimh 0 0
-vstby stby 0 0
-vclk cmp_clk 0 0
-}]
-}
-
-# the amplifier with its feedback network, input bias, 10 pF and every block
-# around it as in the channel, the loop broken at inn: a 1 kH choke closes it
-# for the operating point, and a 1 F capacitor drives inn for ac
-proc model::loop_deck {directory} {
-    set text "amplifier open loop, broken at inn for ac and closed for dc\n"
-    append text [header]
-    append text {
-.subckt model_channel_open pad out drive rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref
-+ vdd vdd5 vss
-xdrv rx_en stby gate5 clamp vdd vdd5 vss gatedrv
-xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
-xcore lna_in inn out vbp vcas trim_a trim_b vdd vss lna_core
-xfeedback out feedback vss lna_feedback
-xinput lna_in vin_ref vss lna_bias
-lbreak feedback inn 1k
-cbreak inn drive 1
-xbias iref stby vbp vbp vin_ref out_ref vcas vdd vss biasgen
-xdac trim4 trim3 trim2 trim1 trim0 trimh vbp trim_a trim_b vdd vss trimdac
-xcmp out out_ref cmp_clk cmp_out vdd vss comparator
-cw_inn feedback vss 10f
-cw_lna_in lna_in vss 15f
-cw_out out vss 40f
-cw_trim_a trim_a vss 20f
-cw_trim_b trim_b vss 20f
-cw_vin_ref vin_ref vss 30f
-cw_out_ref out_ref vss 30f
-cw_gate5 gate5 vss 10f
-cw_vcas vcas vss 10f
-.ends
-
-vsource source 0 0
-rsource source coupled 200
-ccouple coupled pad 1u
-vdrive drive 0 dc 0 ac 1
-xdut pad out drive rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 model_channel_open
-cload out 0 10p
-ccmp cmp_out 0 5f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(xdut.inn) v(xdut.lna_in) v(xdut.feedback)
-op
-echo "result loop_out $&v(out)"
-ac dec 20 10k 10meg
-let gain = v(out) / (v(xdut.lna_in) - v(xdut.inn))
-let ratio = v(xdut.feedback) / v(out)
-let gain_real = real(gain)
-let gain_imag = imag(gain)
-let ratio_real = real(ratio)
-wrdata loop.txt gain_real gain_imag ratio_real
-echo "result finished 1"
-.endc
-.end
-}
-    write_file [file join $directory model_loop.sp] $text
-}
-
-# the channel as the ac bench has it, 200 Ohm source and 10 pF: operating
-# point, noise, gain at 3.5 MHz, switch on-resistance at 1 kHz as the noise
-# bench takes it, then a dc sweep of the pad for the output limits
-proc model::channel_deck {directory} {
-    set text "channel on transistors: gain, noise, switch and output limits\n"
-    append text [header]
-    append text {
-vsource source 0 dc 0 ac 1
-rsource source coupled 200 noisy=0
-ccouple coupled pad 1u
-vlevel level 0 0
-rlevel level pad 1e12 noisy=0
-
-xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
-cload out 0 10p
-ccmp cmp_out 0 5f
-
-.control
-set num_threads=1
-set sqrnoise
-set wr_singlescale
-set wr_vecnames
-
-* noise first, because a save list leaves .noise nothing to store
-noise v(out) vsource lin 3 3.49meg 3.51meg 1
-let noise_total = noise1.onoise_spectrum[1]
-let noise_switch = noise1.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
-let noise_gain = sqrt(noise1.onoise_spectrum[1] / noise1.inoise_spectrum[1])
-echo "result noise_total $&noise_total"
-echo "result noise_switch $&noise_switch"
-echo "result noise_gain $&noise_gain"
-
-save v(pad) v(out) v(source) v(coupled) v(level) v(xdut.xchannel.lna_in) v(xdut.xchannel.out_ref)
-+ v(xdut.xchannel.vin_ref) v(xdut.xchannel.gate5)
-op
-echo "result out $&v(out)"
-echo "result lna_in $&v(xdut.xchannel.lna_in)"
-echo "result vin_ref $&v(xdut.xchannel.vin_ref)"
-echo "result out_ref $&v(xdut.xchannel.out_ref)"
-echo "result gate5 $&v(xdut.xchannel.gate5)"
-
-ac lin 1 3.5meg 3.5meg
-let gain = v(out) / v(pad)
-let input = v(xdut.xchannel.lna_in) / v(pad)
-let gain_db = db(gain)
-let gain_deg = 180 / pi * cph(gain)
-let input_real = real(input)
-let input_imag = imag(input)
-echo "result gain_db $&gain_db"
-echo "result gain_deg $&gain_deg"
-echo "result input_real $&input_real"
-echo "result input_imag $&input_imag"
-
-ac lin 1 1k 1k
-let ron = real((v(pad) - v(xdut.xchannel.lna_in)) / ((v(source) - v(coupled)) / 200))
-echo "result ron $&ron"
-
-alter rlevel = 1
-dc vlevel -0.1 0.3 0.0025
-wrdata sweep.txt v(out)
-echo "result finished 1"
-.endc
-.end
-}
-    write_file [file join $directory model_channel.sp] $text
-}
-
-# the channel on transistors with the element and pulser, as the channel bench
-# runs it: the pad's echo as the receiver loads it is the model's input
-proc model::element_deck {directory} {
-    variable root
-    variable step
-    set text "channel with the element: echo shape at the pad\n"
-    append text [string map [list @HEADER@ [environment SIGNOFF_HEADER] @NETLIST@ [environment SIGNOFF_NETLIST] \
-        @ROOT@ $root @STEP@ [expr {$step * 1e9}]] {.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/spice/clampreceiver.spice
-.include @ROOT@/benches/element.spice
-.include @ROOT@/benches/pulser.spice
-
-vdd vdd 0 {vdd}
-vdd5 vdd5 0 {vdd5}
-iiref vdd iref 10u
-
-* transmit from 2.7 us, pulse 3.0 to 3.1 us, receive 100 ns after it
-vrx rx_drive 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 3.2u 0 3.202u {vdd})
-rrx rx_drive rx_en 100
-
-* code 16, comparator idle
-vtrim4 trim4_drive 0 {vdd}
-rtrim4 trim4_drive trim4 100
-rtrim3 trim3 0 100
-rtrim2 trim2 0 100
-rtrim1 trim1 0 100
-rtrim0 trim0 0 100
-rtrimh trimh 0 100
-rstby stby 0 100
-rclk cmp_clk 0 100
-
-xpulser pad 0 pulser
-xelement pad 0 element
-xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
-cload out 0 10p
-ccmp cmp_out 0 5f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(pad)
-tran @STEP@n 11u 0 1n
-linearize v(pad)
-wrdata element.txt v(pad)
-echo "result finished 1"
-.endc
-.end
-}]
-    write_file [file join $directory model_element.sp] $text
+    set text "$name for the real-number model\n"
+    append text ".include [environment SIGNOFF_HEADER]\n"
+    append text ".include [environment SIGNOFF_NETLIST]\n"
+    append text ".include [file join $root benches $name.sp]\n"
+    append text ".end\n"
+    write_file [file join $directory $name.sp] $text
+    return $name.sp
 }
 
 # the pad less its mean over the quiet stretch before the echo, from 1.5 us
@@ -644,6 +453,13 @@ proc model::echo_shape {path pulse} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
     set pads [measure::column $table v(pad)]
+    if {[llength $times] < 2} {
+        error "echo shape: [llength $times] samples"
+    }
+    set written [expr {[lindex $times 1] - [lindex $times 0]}]
+    if {abs($written - $step) > 1e-3 * $step} {
+        error "echo shape: samples $written s apart, not on the model's step of $step s"
+    }
     set start [expr {$pulse + 1.5e-6}]
     set sum 0.0
     set count 0
@@ -723,10 +539,8 @@ proc model::main {} {
     environment SIGNOFF_VDD5
 
     # block simulations
-    loop_deck $directory
-    result [run_ngspice $directory model_loop.sp] finished
-    channel_deck $directory
-    set channel [run_ngspice $directory model_channel.sp]
+    result [run_ngspice $directory [deck $directory model_loop]] finished
+    set channel [run_ngspice $directory [deck $directory model_channel]]
     result $channel finished
 
     set table [measure::read_table [file join $directory loop.txt]]
@@ -760,8 +574,7 @@ proc model::main {} {
     write_parameters $parameter_file $parameters
 
     # echo shape at the pad of the channel with the element
-    element_deck $directory
-    result [run_ngspice $directory model_element.sp] finished
+    result [run_ngspice $directory [deck $directory model_element]] finished
     set shape [echo_shape [file join $directory element.txt] 3e-6]
     set shape_file [file join $directory echo_shape.txt]
     write_file $shape_file "[join $shape \n]\n"

@@ -331,6 +331,49 @@ test model-garbled {the model stops on a garbled parameter file} -body {
         {+mode=tone +steps=100 +frequency=3.5e6 +amplitude=0.005}
 } -returnCodes error -match glob -result {*unreadable line*}
 
+# a pad record as ngspice writes it: time and v(pad) columns
+proc pad_file {path step count body} {
+    set channel [open $path w]
+    puts $channel "time v(pad)"
+    for {set index 0} {$index < $count} {incr index} {
+        set t [expr {$index * $step}]
+        puts $channel "$t [apply [list t $body] $t]"
+    }
+    close $channel
+    return $path
+}
+
+test echo-shape-known {a pad at 0.1 V with 1 mV more from 9 us gives 0 before 4.5 us, 0 on the quiet stretch and 1 mV after} -body {
+    set path [pad_file [file join $scratch pad.txt] 2e-9 5500 {expr {$t >= 9e-6 ? 0.101 : 0.1}}]
+    set shape [model::echo_shape $path 3e-6]
+    list [llength $shape] [lindex $shape 100] [format %.4f [expr {1e3 * [lindex $shape 1000]}]] \
+        [format %.4f [expr {1e3 * [lindex $shape 3000]}]]
+} -result {4000 0.0 0.0000 1.0000}
+
+test echo-shape-step {a record written every 1 ns, not on the model's 2 ns step, fails} -body {
+    model::echo_shape [pad_file [file join $scratch fine.txt] 1e-9 11000 {expr {0.1}}] 3e-6
+} -returnCodes error -match glob -result {*not on the model's step*}
+
+test echo-shape-empty {a record with one sample fails} -body {
+    model::echo_shape [pad_file [file join $scratch one.txt] 2e-9 1 {expr {0.1}}] 3e-6
+} -returnCodes error -match glob -result {*1 samples*}
+
+test deck-includes {a run deck includes the corner's header, its netlist, then the plain deck} -body {
+    set ::env(SIGNOFF_HEADER) /corner/header.spice
+    set ::env(SIGNOFF_NETLIST) /corner/netlist.spice
+    set name [model::deck $scratch model_loop]
+    set channel [open [file join $scratch $name]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $name [lrange $lines 1 end]
+} -result [list model_loop.sp [list {.include /corner/header.spice} {.include /corner/netlist.spice} \
+    ".include [file join $root benches model_loop.sp]" .end]]
+
+test deck-no-header {a run deck without SIGNOFF_HEADER fails} -body {
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+    model::deck $scratch model_loop
+} -returnCodes error -match glob -result {*SIGNOFF_HEADER is not set*}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "model: $passed passed, $failed failed"
