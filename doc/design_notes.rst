@@ -16,7 +16,8 @@ second stage on harder: 121 uA in the mirror diode and 456 uA in the output bran
 375 uA, and the channel drew 2.1 mW from vdd alone (scratch deck of lna_core and biasgen driven from an
 ideal source at vin_ref). The second-stage pair was narrowed, first to 12 and
 36 um, and later to 11.4 and 34.2 um when the whole channel measured 2.21 mW against the 2.2 mW limit
-(channel bench, tt). The CI run gives 2.17 mW.
+(channel bench, tt). The CI run of commit 9d0c3c9 gave 2.17 mW, and later changes brought the channel to
+2.00 mW at tt (CI run of commit 380bd02).
 
 Gain fell to 19.1 dB at ff_hot
 ------------------------------
@@ -129,8 +130,12 @@ needed a V_SG of 1.37 V, which left the 200/1 tail a V_SD of 0.216 V against a V
 mirror's cascode 21 mV above its V_DSAT. psrr was 25.84 dB against 26 (a scratch operating-point deck of the
 channel in receive, outside the project, and the psrr bench, ss_cold, each run alone with ``signoff sim``). The pair halves are now W = 40
 (gm/Id near 8.5 at tt), which lowers V_SG by about 90 mV, and the tail is 400/1, with its replica MRT at
-20/1 and MRP at 8/0.5. At ss_cold the tail now has 115 mV above V_DSAT and the cascode 65 mV, and psrr is
-43.7 dB (psrr bench at the five corners, run alone). The first stage gains about 14 dB rather than 10 dB,
+20/1 and MRP at 8/0.5. At ss_cold the tail now has 115 mV above V_DSAT, and psrr is
+43.7 dB (psrr bench at the five corners, run alone). The cascode MNC keeps only 4 mV above its
+V_DSAT at ss_cold (0.169 V against 0.165 V, with 121 mV on the tail, in a scratch operating-point deck of
+the channel in receive run with ``signoff sim --schematic``), not the 65 mV once written here, so its
+output resistance at that corner is not relied on. psrr, which it serves, is 42.3 dB at worst (ss_cold, CI run
+of commit 380bd02). The first stage gains about 14 dB rather than 10 dB,
 and the input noise fell to 7.5 nV/rtHz at worst, inside the stretch row.
 
 Gain followed the open loop
