@@ -4,7 +4,8 @@ clampreceiver is the receive channel of one element of a 2D CMUT array, a hard m
 transmit a 5 V NMOS switch isolates the element pad and a clamp holds the amplifier input at its bias.
 During receive the switch connects the pad to a non-inverting two-stage amplifier with a resistor-loaded
 pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. The amplifier
-core is drawn in Magic, and every figure of the channel is simulated on its extracted netlist. A 5-bit
+core is drawn in Magic, and every figure of the channel is simulated with the core's extracted netlist,
+while the other blocks are still simulated from their schematics. A 5-bit
 current-steering DAC, a StrongARM comparator and a successive-approximation search null the amplifier's
 offset once, at production test. The search logic trim_sar is hardened with the stock OpenROAD flow on
 sky130hd, and a real-number model of the channel carries the echo records that are too long for
