@@ -12,6 +12,11 @@ namespace eval trim {
     variable start_ns 125
     variable pad_first 0.030
     variable pad_second 0.046
+
+    # with an injected offset the search runs in receive, entered at 100 ns,
+    # and starts once the clamp has opened and lna_in has settled
+    variable injected_start_ns 2125
+    variable injected_stop_us 8
 }
 
 # rows {out out_ref out_first out_second pad_first pad_second}: out and out_ref
@@ -123,11 +128,11 @@ xbuffer3 trim_logic3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
 xbuffer2 trim_logic2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
 xbuffer1 trim_logic1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xbuffer0 trim_logic0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbufferh trimh_logic 0 0 vdd vdd trimh sky130_fd_sc_hd__buf_1
 xstrobe strobe_logic 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
 xreceive rx_logic 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_1
 
-* awake, half unit on trim_b
-rtrimh trimh 0 100
+* awake
 rstby stby 0 100
 
 xdut pad out rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0 clampreceiver
@@ -155,25 +160,51 @@ proc trim::result {results name} {
     return $value
 }
 
-# search deck: each bit takes ten clocks after start
-proc trim::search_deck {directory vvp} {
+# pad source of the injected offset: vin_ref plus the offset, with a step for
+# the gain if given. the pad follows vin_ref so that the offset stays put at
+# the supply and temperature ends
+proc trim::injected_pad {inject {step {}}} {
+    set text "vstep pad_step 0 "
+    if {$step eq {}} {
+        append text "0\n"
+    } else {
+        append text "pwl(0 0 3.5u 0 3.51u $step)\n"
+    }
+    append text "bpad pad_drive 0 v = v(xdut.xchannel.vin_ref) + $inject + v(pad_step)\n"
+    append text "rpad pad_drive pad 200\n"
+    return $text
+}
+
+# search deck: each bit takes ten clocks after start; with an offset injected
+# at the pad the search runs in receive
+proc trim::search_deck {directory vvp {inject {}}} {
     variable clock_ns
     variable stop_us
     variable reset_ns
     variable release_ns
     variable start_ns
+    variable injected_start_ns
+    variable injected_stop_us
+    set start $start_ns
+    set stop $stop_us
+    if {$inject ne {}} {
+        set start $injected_start_ns
+        set stop $injected_stop_us
+    }
     set half [expr {$clock_ns / 2.0}]
     set text "trim search with trim_sar in d_cosim\n"
     append text [circuit]
-    append text [string map [list @VVP@ $vvp @HALF@ $half @PERIOD@ $clock_ns @STOP@ $stop_us \
+    append text ".param supply=1.8\n"
+    if {$inject eq {}} {
+        append text "vpad pad_drive 0 0.03\nrpad pad_drive pad 200\nvreceive rx_logic 0 0\n"
+    } else {
+        append text [injected_pad $inject]
+        append text "vreceive rx_logic 0 pwl(0 0 100n 0 101n {supply})\n"
+    }
+    append text [string map [list @VVP@ $vvp @HALF@ $half @PERIOD@ $clock_ns @STOP@ $stop \
         @RESET@ $reset_ns @RESET_END@ [expr {$reset_ns + 1}] \
         @RELEASE@ $release_ns @RELEASE_END@ [expr {$release_ns + 1}] \
-        @START@ $start_ns @START_END@ [expr {$start_ns + 1}]] {
-.param supply=1.8
-.param pad_level=0.03
-vpad pad_drive 0 {pad_level}
-rpad pad_drive pad 200
-vreceive rx_logic 0 0
+        @START@ $start @START_END@ [expr {$start + 1}]] {
 
 * 10 MHz clock, reset and start from the tester
 * d_cosim starts every input at 0, so reset starts high to give the sar a
@@ -181,11 +212,16 @@ vreceive rx_logic 0 0
 vclock clock_drive 0 pulse(0 {supply} @HALF@n 1n 1n {@HALF@n - 1n} @PERIOD@n)
 vreset reset_drive 0 pwl(0 {supply} @RESET@n {supply} @RESET_END@n 0 @RELEASE@n 0 @RELEASE_END@n {supply})
 vstart start_drive 0 pwl(0 0 @START@n 0 @START_END@n {supply})
-ainputs [clock_drive reset_drive start_drive decision] [clock_digital reset_digital start_digital decision_digital] logic_in
-asar [clock_digital reset_digital start_digital decision_digital]
-+ [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 strobe_digital done_digital] sar
-aoutputs [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 strobe_digital done_digital]
-+ [trim_logic4 trim_logic3 trim_logic2 trim_logic1 trim_logic0 strobe_logic done] logic_out
+
+* no stored code: load low and the code at zero
+vlow low_drive 0 0
+ainputs [clock_drive reset_drive start_drive decision low_drive] [clock_digital reset_digital start_digital
++ decision_digital low_digital] logic_in
+asar [clock_digital reset_digital start_digital low_digital low_digital low_digital low_digital low_digital
++ low_digital low_digital decision_digital]
++ [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 trimh_digital strobe_digital done_digital] sar
+aoutputs [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 trimh_digital strobe_digital
++ done_digital] [trim_logic4 trim_logic3 trim_logic2 trim_logic1 trim_logic0 trimh_logic strobe_logic done] logic_out
 .model logic_in adc_bridge in_low=0.6 in_high=1.2
 .model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
 .model sar d_cosim simulation="ivlng" sim_args=["@VVP@"]
@@ -193,16 +229,19 @@ aoutputs [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 
 .control
 set num_threads=1
 option temp=27
-save v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
+save v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) v(out)
++ v(xdut.xchannel.out_ref)
 tran 1n @STOP@u
 if length(time) < 10
   echo "error: the search transient did not run"
   quit 1
 end
-linearize v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
+linearize v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) v(out)
++ v(xdut.xchannel.out_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata search.txt v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)
+wrdata search.txt v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) v(out)
++ v(xdut.xchannel.out_ref)
 echo "result finished 1"
 .endc
 .end
@@ -210,13 +249,12 @@ echo "result finished 1"
     write_deck [file join $directory trim_search.sp] $text
 }
 
-# search table: returns the code, checking that the outputs held their reset
-# values until start, that the search finished and that cmp_out held each
-# decision from the strobe until the sar read it
-proc trim::read_search {path supply} {
+# search table: returns the code and trimh, checking that the outputs held
+# their reset values until start, that the search finished with trimh high and
+# that cmp_out held each decision from the strobe until the sar read it
+proc trim::read_search {path supply {start_ns 125}} {
     variable clock_ns
     variable reset_ns
-    variable start_ns
     if {![file readable $path]} {
         error "no search table $path"
     }
@@ -224,7 +262,8 @@ proc trim::read_search {path supply} {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     set names [list {*}[string tolower [lindex $lines 0]]]
-    set expected {time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)}
+    set expected [list time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) \
+        v(out) v(xdut.xchannel.out_ref)]
     if {$names ne $expected} {
         error "search table has columns '$names'"
     }
@@ -241,8 +280,8 @@ proc trim::read_search {path supply} {
     set threshold [expr {$supply / 2.0}]
 
     # reset values from 10 ns after reset until the first clock rise with start high
-    set half [expr {$clock_ns / 2.0}]
-    set first_edge [expr {$half + $clock_ns * ceil(($start_ns - $half) / double($clock_ns))}]
+    set half_period [expr {$clock_ns / 2.0}]
+    set first_edge [expr {$half_period + $clock_ns * ceil(($start_ns - $half_period) / double($clock_ns))}]
     set from [expr {($reset_ns + 10) * 1e-9}]
     set to [expr {$first_edge * 1e-9}]
     set checked 0
@@ -256,10 +295,12 @@ proc trim::read_search {path supply} {
         foreach column {4 5 6 7 8} {
             append trim [expr {[lindex $row $column] > $threshold}]
         }
+        set half [expr {[lindex $row 9] > $threshold}]
         set strobe [expr {[lindex $row 1] > $threshold}]
         set done [expr {[lindex $row 3] > $threshold}]
-        if {$trim ne "10000" || $strobe || $done} {
-            error "before start at $time s: trim $trim, cmp_clk $strobe, done $done, not the reset values 10000, 0, 0"
+        if {$trim ne "10000" || $half || $strobe || $done} {
+            error "before start at $time s: trim $trim, trimh $half, cmp_clk $strobe, done $done,\
+                not the reset values 10000, 0, 0, 0"
         }
     }
     if {$checked < 2} {
@@ -294,11 +335,14 @@ proc trim::read_search {path supply} {
     if {[lindex $last 3] < $threshold} {
         error "done never rose"
     }
+    if {[lindex $last 9] < $threshold} {
+        error "trimh is low once done"
+    }
     set code 0
     foreach column {4 5 6 7 8} {
         set code [expr {2 * $code + ([lindex $last $column] > $threshold)}]
     }
-    return [dict create code $code hold_errors $hold_errors decisions $decisions]
+    return [dict create code $code half 1 hold_errors $hold_errors decisions $decisions]
 }
 
 proc trim::value_at {rows column time} {
@@ -312,34 +356,40 @@ proc trim::value_at {rows column time} {
 
 # re-measure deck: the code held through the same kit gates, input clamped for
 # out - out_ref, then receive with the pad at two levels for the gain; the
-# span runs stop before receive
-proc trim::measure_deck {directory conditions spans} {
+# span runs stop before receive. with an injected offset, out - out_ref is
+# taken in receive with the pad at vin_ref plus the offset
+proc trim::measure_deck {directory conditions spans {inject {}}} {
     variable pad_first
     variable pad_second
     set text "trim code re-measured at the supply and temperature ends\n"
     append text [circuit]
-    append text [string map [list @FIRST@ $pad_first @SECOND@ $pad_second] {
-.param supply=1.8
-.param code4=1 code3=0 code2=0 code1=0 code0=0
-vpad pad_drive 0 pwl(0 @FIRST@ 3.5u @FIRST@ 3.51u @SECOND@)
-rpad pad_drive pad 200
+    append text ".param supply=1.8\n"
+    if {$inject eq {}} {
+        append text "vpad pad_drive 0 pwl(0 $pad_first 3.5u $pad_first 3.51u $pad_second)\nrpad pad_drive pad 200\n"
+        set offset_measures {out_clamped out_ref}
+    } else {
+        append text [injected_pad $inject [expr {$pad_second - $pad_first}]]
+        set offset_measures {out_received out_ref_received}
+    }
+    append text {.param code4=1 code3=0 code2=0 code1=0 code0=0 codeh=0
 vreceive rx_logic 0 pwl(0 0 1.5u 0 1.501u {supply})
 vcode4 trim_logic4 0 {code4 * supply}
 vcode3 trim_logic3 0 {code3 * supply}
 vcode2 trim_logic2 0 {code2 * supply}
 vcode1 trim_logic1 0 {code1 * supply}
 vcode0 trim_logic0 0 {code0 * supply}
+vcodeh trimh_logic 0 {codeh * supply}
 vstrobe strobe_logic 0 0
 rdecision decision 0 1meg
 
 .control
 set num_threads=1
 save v(out) v(xdut.xchannel.out_ref) v(pad)
-}]
+}
     set runs {}
     foreach {name supply temperature bits} $conditions {
         lappend runs $name $supply $temperature $bits 5.5u \
-            {out_clamped out_ref out_first out_second pad_first pad_second}
+            [list {*}$offset_measures out_first out_second pad_first pad_second]
     }
     foreach {name bits} $spans {
         lappend runs $name 1.8 27 $bits 1.45u {out_clamped out_ref}
@@ -347,7 +397,7 @@ save v(out) v(xdut.xchannel.out_ref) v(pad)
     foreach {name supply temperature bits stop measures} $runs {
         append text "\n* $name\n"
         append text "alterparam supply=$supply\n"
-        foreach bit {4 3 2 1 0} value $bits {
+        foreach bit {4 3 2 1 0 h} value $bits {
             append text "alterparam code$bit=$value\n"
         }
         append text "reset\noption temp=$temperature\ntran 1n $stop\n"
@@ -355,6 +405,8 @@ save v(out) v(xdut.xchannel.out_ref) v(pad)
             append text [dict get {
                 out_clamped "meas tran out_clamped avg v(out) from=1.2u to=1.4u"
                 out_ref "meas tran out_ref avg v(xdut.xchannel.out_ref) from=1.2u to=1.4u"
+                out_received "meas tran out_received avg v(out) from=3.3u to=3.45u"
+                out_ref_received "meas tran out_ref_received avg v(xdut.xchannel.out_ref) from=3.3u to=3.45u"
                 out_first "meas tran out_first avg v(out) from=3.3u to=3.45u"
                 out_second "meas tran out_second avg v(out) from=5.3u to=5.45u"
                 pad_first "meas tran pad_first avg v(pad) from=3.3u to=3.45u"
@@ -370,18 +422,35 @@ save v(out) v(xdut.xchannel.out_ref) v(pad)
     write_deck [file join $directory trim_measure.sp] $text
 }
 
-proc trim::bits {code} {
+# trim4 to trim0, then trimh
+proc trim::bits {code half} {
     set bits {}
     foreach bit {4 3 2 1 0} {
         lappend bits [expr {($code >> $bit) & 1}]
     }
+    lappend bits $half
     return $bits
 }
 
+# an input offset in V from the parameter inject_uv, which only the swept runs
+# of make mismatch set; none otherwise
+proc trim::injection {} {
+    global env
+    if {![info exists env(SIGNOFF_INJECT_UV)]} {
+        return {}
+    }
+    set value $env(SIGNOFF_INJECT_UV)
+    number $value "SIGNOFF_INJECT_UV"
+    return [expr {$value * 1e-6}]
+}
+
 proc trim::main {} {
+    variable start_ns
+    variable injected_start_ns
     set directory [environment SIGNOFF_DIR]
     environment SIGNOFF_VDD5
     set root [pwd]
+    set inject [injection]
 
     # the sar, compiled for Icarus in the run folder
     set vvp [file join $directory trim_sar.vvp]
@@ -389,26 +458,34 @@ proc trim::main {} {
         error "iverilog failed: $message"
     }
 
-    search_deck $directory $vvp
+    search_deck $directory $vvp $inject
     set current [pwd]
     cd $directory
     set results [measure::run_ngspice trim_search.sp trim_search.log]
     cd $current
     result $results finished
-    set search [read_search [file join $directory search.txt] 1.8]
+    set start [expr {$inject eq {} ? $start_ns : $injected_start_ns}]
+    set search [read_search [file join $directory search.txt] 1.8 $start]
     set code [dict get $search code]
+    set half [dict get $search half]
 
-    # code 16 first, then the found code at nominal and at each pair of supply
-    # and temperature ends; vdd5 stays at the corner's value
+    # code 16 with trimh low first, then the found code at nominal and at each
+    # pair of supply and temperature ends; vdd5 stays at the corner's value
     set conditions [list \
-        untrimmed 1.8 27 [bits 16] \
-        nominal 1.8 27 [bits $code] \
-        low_cold 1.62 0 [bits $code] \
-        low_hot 1.62 85 [bits $code] \
-        high_cold 1.98 0 [bits $code] \
-        high_hot 1.98 85 [bits $code]]
-    set spans [list span_low [bits 0] span_high [bits 31]]
-    measure_deck $directory $conditions $spans
+        untrimmed 1.8 27 [bits 16 0] \
+        nominal 1.8 27 [bits $code $half] \
+        low_cold 1.62 0 [bits $code $half] \
+        low_hot 1.62 85 [bits $code $half] \
+        high_cold 1.98 0 [bits $code $half] \
+        high_hot 1.98 85 [bits $code $half]]
+    # the DAC's reach is taken with the input clamped, so not with an injected offset
+    set spans [list span_low [bits 0 0] span_high [bits 31 0]]
+    set offset_measures {out_clamped out_ref}
+    if {$inject ne {}} {
+        set spans {}
+        set offset_measures {out_received out_ref_received}
+    }
+    measure_deck $directory $conditions $spans $inject
     cd $directory
     set results [measure::run_ngspice trim_measure.sp trim_measure.log]
     cd $current
@@ -416,7 +493,7 @@ proc trim::main {} {
     set rows [dict create]
     foreach {name supply temperature bits} $conditions {
         set row {}
-        foreach measure {out_clamped out_ref out_first out_second pad_first pad_second} {
+        foreach measure [list {*}$offset_measures out_first out_second pad_first pad_second] {
             lappend row [result $results ${name}_$measure]
         }
         dict set rows $name $row
@@ -434,14 +511,20 @@ proc trim::main {} {
     }
     set figures [summary [dict get $rows untrimmed] $trimmed]
     set nominal [offset [dict get $rows nominal]]
-    set span [span [dict get $rows nominal] [dict get $rows untrimmed] [dict get $rows span_low] [dict get $rows span_high]]
 
     puts "offset_mv = [format %.4f [dict get $figures offset_mv]]"
     puts "offset_untrimmed_mv = [format %.4f [dict get $figures offset_untrimmed_mv]]"
     puts "offset_nominal_mv = [format %.4f $nominal]"
-    puts "dac_span_low_mv = [format %.4f [dict get $span dac_span_low_mv]]"
-    puts "dac_span_high_mv = [format %.4f [dict get $span dac_span_high_mv]]"
+    if {$inject eq {}} {
+        set span [span [dict get $rows nominal] [dict get $rows untrimmed] [dict get $rows span_low] \
+            [dict get $rows span_high]]
+        puts "dac_span_low_mv = [format %.4f [dict get $span dac_span_low_mv]]"
+        puts "dac_span_high_mv = [format %.4f [dict get $span dac_span_high_mv]]"
+    } else {
+        puts "injected_mv = [format %.4f [expr {1e3 * $inject}]]"
+    }
     puts "trim_code = $code"
+    puts "trim_half = $half"
     puts "hold_errors = [dict get $search hold_errors]"
     if {[dict get $search hold_errors] > 0} {
         error "cmp_out did not hold its decision until the sar read it"

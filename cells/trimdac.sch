@@ -378,7 +378,7 @@ C {lab_pin.sym} 2240 1200 0 1 {name=l182 sig_type=std_logic lab=trim0_inv}
 C {sky130_stdcells/inv_1.sym} 2350 1200 0 0 {name=xbuf0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2310 1200 0 0 {name=l183 sig_type=std_logic lab=trim0_inv}
 C {lab_pin.sym} 2390 1200 0 1 {name=l184 sig_type=std_logic lab=trim0_buf}
-T {half unit: two units in series, always into trim_b} -100 1380 0 0 0.2 0.2 {}
+T {half unit: two units in series, into trim_b while trimh is low} -100 1380 0 0 0.2 0.2 {}
 T {stacked rather than narrowed, so it keeps the units' width and edges and tracks them} -100 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MH1 L=5.1 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,10 +401,24 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1970 1530 0 1 {name=l193 sig_type=std_logic lab=trim_b}
-C {lab_pin.sym} 1930 1500 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1930 1500 0 0 {name=l194 sig_type=std_logic lab=trimh_buf}
 C {lab_pin.sym} 1970 1470 0 1 {name=l195 sig_type=std_logic lab=steerh}
 C {lab_pin.sym} 1970 1500 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {always on, so the half unit sees the drain voltage of the others} 1900 1560 0 0 0.2 0.2 {}
+T {moved to trim_a, it shifts the differential current by one unit, half a code step} 1700 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MAH L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 1 {name=l197 sig_type=std_logic lab=trim_a}
+C {lab_pin.sym} 1780 1500 0 0 {name=l198 sig_type=std_logic lab=trimh_inv}
+C {lab_pin.sym} 1820 1470 0 1 {name=l199 sig_type=std_logic lab=steerh}
+C {lab_pin.sym} 1820 1500 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {sky130_stdcells/inv_1.sym} 2200 1500 0 0 {name=xinvh VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2160 1500 0 0 {name=l201 sig_type=std_logic lab=trimh}
+C {lab_pin.sym} 2240 1500 0 1 {name=l202 sig_type=std_logic lab=trimh_inv}
+C {sky130_stdcells/inv_1.sym} 2350 1500 0 0 {name=xbufh VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2310 1500 0 0 {name=l203 sig_type=std_logic lab=trimh_inv}
+C {lab_pin.sym} 2390 1500 0 1 {name=l204 sig_type=std_logic lab=trimh_buf}
 T {units 4.5/5.1 lvt on the tail's gate, about 1.2 uA each at tt} 1100 -260 0 0 0.2 0.2 {}
 T {lvt and biased like the tail, so the unit follows the tail current and the step follows gm1} 1100 -230 0 0 0.2 0.2 {}
 T {a code step moves one unit from trim_b to trim_a, 0.73 to 1.1 mV at the input, so the span covers 10 mV at every corner} 1100 -200 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ set_load 0.010 [all_outputs]
 # port budgets from the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n start cmp_out}]
+set inputs [get_ports {rst_n start load load_code* load_half cmp_out}]
 set_input_delay {*}$outside -max 2.0 $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max 2.0 [all_outputs]

@@ -4,8 +4,12 @@ module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       load,
+    input  logic [4:0] load_code,
+    input  logic       load_half,
     input  logic       cmp_out,
     output logic [4:0] trim,
+    output logic       trimh,
     output logic       cmp_clk,
     output logic       done
 );
@@ -29,6 +33,7 @@ module trim_sar (
       state   <= IDLE;
       trial   <= 5'b10000;
       trim    <= 5'b10000;
+      trimh   <= 1'b0;
       count   <= 3'd0;
       cmp_clk <= 1'b0;
       done    <= 1'b0;
@@ -38,9 +43,14 @@ module trim_sar (
           if (start) begin
             trial <= 5'b10000;
             trim  <= 5'b10000;
+            trimh <= 1'b0;
             count <= 3'd0;
             done  <= 1'b0;
             state <= SETTLE;
+          end else if (load) begin
+            trim  <= load_code;
+            trimh <= load_half;
+            done  <= 1'b1;
           end
         end
 
@@ -58,10 +68,13 @@ module trim_sar (
           state   <= DECIDE;
         end
 
-        // out above out_ref means the code is too high
+        // out above out_ref means the code is too high. the search leaves
+        // out below out_ref by up to one step, so the half unit is moved to
+        // trim_a once it ends to centre the residual
         DECIDE: begin
           if (trial[0]) begin
             if (cmp_out) trim <= trim & ~trial;
+            trimh <= 1'b1;
             done  <= 1'b1;
             state <= FINISHED;
           end else begin

@@ -146,18 +146,21 @@ test span-bad-gain {a nominal row with a gain below 1 fails} -body {
 set scratch [file join [tcltest::temporaryDirectory] trim.[pid]]
 file mkdir $scratch
 
-# values before start may be changed with early {trim BITS strobe 0|1 done 0|1}
+# values before start may be changed with early {trim BITS half 0|1 strobe 0|1 done 0|1},
+# and trimh once done with half 0|1
 proc search_table {name args} {
-    set options [dict merge {code 12 strobes 5 early {trim 10000 strobe 0 done 0}} $args]
+    set options [dict merge {code 12 half 1 strobes 5 early {trim 10000 half 0 strobe 0 done 0}} $args]
     set early [dict get $options early]
     set path [file join $::scratch $name]
     set channel [open $path w]
-    puts $channel " time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(out) v(xdut.xchannel.out_ref)"
+    puts $channel " time v(cmp_clk) v(cmp_out) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) v(out)\
+        v(xdut.xchannel.out_ref)"
     set final [format %05b [dict get $options code]]
     for {set step 0} {$step <= 1200} {incr step} {
         set ns [expr {5 * $step}]
         if {$ns < 160} {
             set trim [dict get $early trim]
+            set half [dict get $early half]
             set strobe [dict get $early strobe]
             set done [dict get $early done]
         } else {
@@ -172,37 +175,46 @@ proc search_table {name args} {
                 }
             }
             set done [expr {$ns >= 5000}]
+            set half [expr {$done ? [dict get $options half] : 0}]
         }
         set row [list [expr {$ns * 1e-9}] [expr {1.8 * $strobe}] 0 [expr {1.8 * $done}]]
         foreach bit [split $trim {}] {
             lappend row [expr {1.8 * $bit}]
         }
-        lappend row 0.47 0.47
+        lappend row [expr {1.8 * $half}] 0.47 0.47
         puts $channel " [join $row {  }]"
     }
     close $channel
     return $path
 }
 
-test search-code {a clean search gives its final code and no hold errors} -body {
+test search-code {a clean search gives its final code, trimh high and no hold errors} -body {
     set search [trim::read_search [search_table clean.txt code 12] 1.8]
-    list [dict get $search code] [dict get $search hold_errors]
-} -result {12 0}
+    list [dict get $search code] [dict get $search half] [dict get $search hold_errors]
+} -result {12 1 0}
+
+test search-half-low {trimh still low once done, a residual left uncentred, fails} -body {
+    trim::read_search [search_table half.txt half 0] 1.8
+} -returnCodes error -match glob -result {*trimh is low once done*}
+
+test reset-half {trimh high before start fails} -body {
+    trim::read_search [search_table early_half.txt early {trim 10000 half 1 strobe 0 done 0}] 1.8
+} -returnCodes error -match glob -result {*trimh 1*reset values*}
 
 test search-code-other {another final code is read as such} -body {
     dict get [trim::read_search [search_table other.txt code 19] 1.8] code
 } -result 19
 
 test reset-trim {trim at 00000 before start, a reset that never acted, fails} -body {
-    trim::read_search [search_table trim.txt early {trim 00000 strobe 0 done 0}] 1.8
+    trim::read_search [search_table trim.txt early {trim 00000 half 0 strobe 0 done 0}] 1.8
 } -returnCodes error -match glob -result {*trim 00000*reset values*}
 
 test reset-done {done high before start fails} -body {
-    trim::read_search [search_table done.txt early {trim 10000 strobe 0 done 1}] 1.8
+    trim::read_search [search_table done.txt early {trim 10000 half 0 strobe 0 done 1}] 1.8
 } -returnCodes error -match glob -result {*done 1*reset values*}
 
 test reset-strobe {cmp_clk high before start fails} -body {
-    trim::read_search [search_table strobe.txt early {trim 10000 strobe 1 done 0}] 1.8
+    trim::read_search [search_table strobe.txt early {trim 10000 half 0 strobe 1 done 0}] 1.8
 } -returnCodes error -match glob -result {*cmp_clk 1*reset values*}
 
 test search-strobes {four strobes fail} -body {

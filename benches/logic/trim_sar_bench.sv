@@ -9,8 +9,12 @@ module trim_sar_bench;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
+  logic       load = 1'b0;
+  logic [4:0] load_code = 5'b00000;
+  logic       load_half = 1'b0;
   logic       cmp_out = 1'b0;
   logic [4:0] trim;
+  logic       trimh;
   logic       cmp_clk;
   logic       done;
 
@@ -20,8 +24,12 @@ module trim_sar_bench;
       .clk(clk),
       .rst_n(rst_n),
       .start(start),
+      .load(load),
+      .load_code(load_code),
+      .load_half(load_half),
       .cmp_out(cmp_out),
       .trim(trim),
+      .trimh(trimh),
       .cmp_clk(cmp_clk),
       .done(done)
   );
@@ -29,7 +37,8 @@ module trim_sar_bench;
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator against the DAC
-  // out - out_ref is STEP_MV * trim - threshold_mv. the decision is latched on
+  // out - out_ref is STEP_MV * trim - threshold_mv, half a step higher with
+  // trimh. the decision is latched on
   // the strobe's rising edge and held through the precharge, as the NAND latch
   // does, and within noise_mv of the threshold it flips on every strobe
   real  threshold_mv = 0.0;
@@ -39,12 +48,13 @@ module trim_sar_bench;
   logic [4:0] strobe_codes[0:15];
   logic       strobe_decisions[0:15];
 
-  function automatic real difference_mv(input logic [4:0] code);
-    return STEP_MV * code - threshold_mv;
+  function automatic real difference_mv(input logic [4:0] code, input logic half = 1'b0);
+    return STEP_MV * (code + 0.5 * half) - threshold_mv;
   endfunction
 
   always @(posedge cmp_clk) begin
     logic decision;
+    if (trimh !== 1'b0) fail("trimh high during a search");
     if (noise_mv > 0.0 && difference_mv(trim) < noise_mv && difference_mv(trim) > -noise_mv) begin
       decision = flip;
       flip = ~flip;
@@ -103,7 +113,7 @@ module trim_sar_bench;
     start = 1'b1;
     @(negedge clk);
     if (done !== 1'b0) fail("done not low once a search started");
-    if (trim !== 5'b10000) fail($sformatf("first trial %b, not 10000", trim));
+    if (trim !== 5'b10000 || trimh !== 1'b0) fail($sformatf("first trial %b with trimh %b, not 10000 with 0", trim, trimh));
     if (hold_cycles == 0) start = 1'b0;
     waited = 1;
     while (done !== 1'b1 && waited < SEARCH_CYCLES) begin
@@ -121,18 +131,19 @@ module trim_sar_bench;
     end
     if (strobes != 5) fail($sformatf("%0d strobes in a search, not 5", strobes));
     if (cmp_clk !== 1'b0) fail("strobe high with done");
+    if (trimh !== 1'b1) fail("trimh not high with done");
 
     // code held while done, with start still high and after it falls
     repeat (4) begin
       @(negedge clk);
-      if (trim !== code) fail($sformatf("trim moved from %0d to %0d while done", code, trim));
+      if (trim !== code || trimh !== 1'b1) fail($sformatf("trim moved from %0d to %0d while done", code, trim));
       if (done !== 1'b1) fail("done fell before a new start");
       if (cmp_clk !== 1'b0) fail("strobe while done");
     end
     start = 1'b0;
     repeat (3) begin
       @(negedge clk);
-      if (trim !== code || done !== 1'b1 || cmp_clk !== 1'b0) fail("code, done or strobe moved after start fell");
+      if (trim !== code || trimh !== 1'b1 || done !== 1'b1 || cmp_clk !== 1'b0) fail("code, done or strobe moved after start fell");
     end
     if (strobes != 5) fail($sformatf("%0d strobes by the end of a search, not 5", strobes));
   endtask
@@ -162,6 +173,31 @@ module trim_sar_bench;
     if (mismatches != 0) fail($sformatf("%s: %0d trials out of order", label, mismatches));
     if (code !== from_strobes) fail($sformatf("%s: code %0d, decisions call for %0d", label, code, from_strobes));
     if (expected >= 0 && code !== expected[4:0]) fail($sformatf("%s: code %0d, not %0d", label, code, expected));
+
+    // within the DAC's reach the residual is centred, at most half a step either way
+    if (threshold >= 0.0 && threshold <= STEP_MV * 31.0) begin
+      real residual = difference_mv(code, trimh);
+      if (residual > STEP_MV / 2 + 1e-6 || residual < -STEP_MV / 2 - 1e-6)
+        fail($sformatf("%s: residual %.3f mV, more than half a step", label, residual));
+    end
+  endtask
+
+  // load of a stored code, held high for the given clocks
+  task automatic load_stored(input logic [4:0] code, input logic half, input int hold_cycles = 1);
+    @(negedge clk);
+    strobes = 0;
+    load_code = code;
+    load_half = half;
+    load = 1'b1;
+    repeat (hold_cycles) @(negedge clk);
+    load = 1'b0;
+    load_code = ~code;
+    load_half = ~half;
+    if (trim !== code || trimh !== half) fail($sformatf("loaded %b %b, trim reads %b %b", code, half, trim, trimh));
+    if (done !== 1'b1) fail("done not high once a code was loaded");
+    repeat (3) @(negedge clk);
+    if (trim !== code || trimh !== half || done !== 1'b1) fail("loaded code not held once load fell");
+    if (strobes != 0 || cmp_clk !== 1'b0) fail("strobe during a load");
   endtask
 
   initial begin
@@ -174,10 +210,10 @@ module trim_sar_bench;
     // reset dropped and released between clock edges
     #20 rst_n = 1'b0;
     #5;
-    if (trim !== 5'b10000 || cmp_clk !== 1'b0 || done !== 1'b0) fail("outputs not at reset values in reset");
+    if (trim !== 5'b10000 || trimh !== 1'b0 || cmp_clk !== 1'b0 || done !== 1'b0) fail("outputs not at reset values in reset");
     #50 rst_n = 1'b1;
     cycles(3);
-    if (trim !== 5'b10000 || cmp_clk !== 1'b0 || done !== 1'b0 || strobes != 0) fail("sar moved without start");
+    if (trim !== 5'b10000 || trimh !== 1'b0 || cmp_clk !== 1'b0 || done !== 1'b0 || strobes != 0) fail("sar moved without start");
 
     // every target code, threshold midway between two codes
     for (int target = 0; target < 32; target++)
@@ -222,18 +258,18 @@ module trim_sar_bench;
     cycles(23);
     #10 rst_n = 1'b0;
     #5;
-    if (trim !== 5'b10000 || cmp_clk !== 1'b0 || done !== 1'b0) fail("reset during settling left outputs moved");
+    if (trim !== 5'b10000 || trimh !== 1'b0 || cmp_clk !== 1'b0 || done !== 1'b0) fail("reset during settling left outputs moved");
     start = 1'b0;
     #21 rst_n = 1'b1;
     cycles(12);
-    if (trim !== 5'b10000 || cmp_clk !== 1'b0 || done !== 1'b0) fail("sar ran on after reset with start low");
+    if (trim !== 5'b10000 || trimh !== 1'b0 || cmp_clk !== 1'b0 || done !== 1'b0) fail("sar ran on after reset with start low");
 
     @(negedge clk);
     start = 1'b1;
     wait (cmp_clk === 1'b1);
     #10 rst_n = 1'b0;
     #5;
-    if (trim !== 5'b10000 || cmp_clk !== 1'b0 || done !== 1'b0) fail("reset on the strobe left outputs moved");
+    if (trim !== 5'b10000 || trimh !== 1'b0 || cmp_clk !== 1'b0 || done !== 1'b0) fail("reset on the strobe left outputs moved");
     start = 1'b0;
     #30 rst_n = 1'b1;
     cycles(12);
@@ -244,8 +280,59 @@ module trim_sar_bench;
     #20 rst_n = 1'b0;
     #25 rst_n = 1'b1;
     cycles(2);
-    if (done !== 1'b0 || trim !== 5'b10000) fail("reset after done left done or the code");
+    if (done !== 1'b0 || trim !== 5'b10000 || trimh !== 1'b0) fail("reset after done left done or the code");
     search_for(STEP_MV * 27.5, 27, "after reset once done");
+
+    // stored code loaded at power-up, every code with either half
+    #20 rst_n = 1'b0;
+    #25 rst_n = 1'b1;
+    cycles(2);
+    for (int stored = 0; stored < 64; stored++)
+      load_stored(stored[5:1], stored[0]);
+    load_stored(5'd13, 1'b1, 4);
+
+    // a search after a load starts from 10000 with trimh low
+    search_for(STEP_MV * 18.5, 18, "search after a load");
+
+    // load ignored during a search and while done with start high
+    threshold_mv = STEP_MV * 11.5;
+    @(negedge clk);
+    strobes = 0;
+    start = 1'b1;
+    cycles(17);
+    load_code = 5'd3;
+    load_half = 1'b0;
+    load = 1'b1;
+    wait (done === 1'b1);
+    @(negedge clk);
+    if (trim !== 5'd11 || trimh !== 1'b1) fail($sformatf("load during a search gave %0d %b, not 11 1", trim, trimh));
+    load = 1'b0;
+    start = 1'b0;
+    cycles(3);
+
+    // start and load together: the search wins
+    @(negedge clk);
+    strobes = 0;
+    load_code = 5'd30;
+    load_half = 1'b1;
+    load = 1'b1;
+    start = 1'b1;
+    @(negedge clk);
+    load = 1'b0;
+    if (done !== 1'b0 || trim !== 5'b10000 || trimh !== 1'b0) fail("load taken with start high");
+    wait (done === 1'b1);
+    @(negedge clk);
+    if (trim !== 5'd11) fail($sformatf("search with load high gave %0d, not 11", trim));
+    start = 1'b0;
+    cycles(3);
+
+    // reset after a load returns the reset values
+    load_stored(5'd7, 1'b0);
+    #20 rst_n = 1'b0;
+    #5;
+    if (trim !== 5'b10000 || trimh !== 1'b0 || done !== 1'b0) fail("reset after a load left the code");
+    #20 rst_n = 1'b1;
+    cycles(2);
 
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "trim_sar bench: %0d failures", failures);

@@ -8,7 +8,11 @@ module trim_sar_reset;
   logic rst_n = 1'b1;
   logic start = 1'bx;
   logic cmp_out = 1'bx;
+  logic load = 1'bx;
+  logic [4:0] load_code = 5'bxxxxx;
+  logic load_half = 1'bx;
   wire [4:0] trim;
+  wire trimh;
   wire cmp_clk;
   wire done;
 
@@ -23,8 +27,12 @@ module trim_sar_reset;
       .clk(clk),
       .rst_n(rst_n),
       .start(start),
+      .load(load),
+      .load_code(load_code),
+      .load_half(load_half),
       .cmp_out(cmp_out),
       .trim(trim),
+      .trimh(trimh),
       .cmp_clk(cmp_clk),
       .done(done)
   );
@@ -35,9 +43,10 @@ module trim_sar_reset;
   // reports known values as unknown
   task automatic check_outputs(input string where);
     checks = checks + 1;
-    if ($isunknown(trim) || $isunknown(cmp_clk) || $isunknown(done)) begin
+    if ($isunknown(trim) || $isunknown(trimh) || $isunknown(cmp_clk) || $isunknown(done)) begin
       unknowns = unknowns + 1;
-      $display("unknown output %s at %0t: trim %b, cmp_clk %b, done %b", where, $realtime, trim, cmp_clk, done);
+      $display("unknown output %s at %0t: trim %b, trimh %b, cmp_clk %b, done %b", where, $realtime, trim, trimh,
+               cmp_clk, done);
     end
   endtask
 
@@ -51,7 +60,8 @@ module trim_sar_reset;
     #5 cmp_out = draw[0];
   end
 
-  // the outside world moves start and cmp_out away from the clock edges
+  // the outside world moves start, load and cmp_out away from the clock
+  // edges; the stored code changes only while load is low
   always @(posedge clk) begin
     if (toggling) begin
       #30;
@@ -59,6 +69,8 @@ module trim_sar_reset;
       seed = seed + 1;
       if (draw[3:0] == 4'd0) start = ~start;
       if (draw[7:4] == 4'd0 && cmp_out !== 1'bx) cmp_out = ~cmp_out;
+      if (draw[11:8] == 4'd0) load = ~load;
+      if (!load) {load_code, load_half} = draw[21:16];
     end
   end
 
@@ -73,26 +85,33 @@ module trim_sar_reset;
     #354 rst_n = 1'b1;
     repeat (8) @(negedge clk);
 
-    // start driven and toggling, then left unknown again
+    // start and load driven and toggling, then left unknown again
     #10 start = 1'b0;
+    load = 1'b0;
     toggling = 1'b1;
     repeat (300) @(negedge clk);
     toggling = 1'b0;
     #10 start = 1'bx;
+    load = 1'bx;
+    load_code = 5'bxxxxx;
+    load_half = 1'bx;
     repeat (20) @(negedge clk);
 
     // reset again in the middle of whatever runs, inputs still toggling
     #10 start = 1'b1;
+    load = 1'b0;
     toggling = 1'b1;
     repeat (25) @(negedge clk);
     #10 rst_n = 1'b0;
     #1 check_outputs("once reset fell again");
     #2 start = 1'bx;
+    load = 1'bx;
     cmp_out = 1'bx;
     #20 check_outputs("in reset");
     #30 rst_n = 1'b1;
     repeat (8) @(negedge clk);
     #10 start = 1'b0;
+    load = 1'b0;
     repeat (200) @(negedge clk);
 
     $display("reset_checks = %0d", checks);
