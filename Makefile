@@ -53,10 +53,10 @@ sim: netlists
 
 # corners that ci leaves out, and mismatch with more samples than ci; each writes its table in doc/
 .PHONY: crossings mismatch
-crossings: netlists
+crossings: netlists layout
 	tclsh benches/crossings.tcl crossings
 
-mismatch: netlists
+mismatch: netlists layout
 	tclsh benches/crossings.tcl mismatch
 
 clean:
