@@ -265,3 +265,63 @@ if {[info script] eq $::argv0} {
         exit 1
     }
 }
+
+# simple rst table from a header row and rows of cells
+proc measure::rst_table {header rows} {
+    set filled {}
+    foreach row $rows {
+        set cells {}
+        foreach cell $row {
+            # never through expr, which would turn 0.000 into 0.0
+            if {$cell eq {}} {
+                set cell none
+            }
+            lappend cells $cell
+        }
+        lappend filled $cells
+    }
+    set rows $filled
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set lines [list [join $rule "  "]]
+    foreach row [linsert $rows 0 $header] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format "%-*s" $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+        if {$row eq $header} {
+            lappend lines [join $rule "  "]
+        }
+    }
+    lappend lines [join $rule "  "]
+    return [join $lines "\n"]
+}
+
+proc measure::paragraph {text} {
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    lappend lines $line
+    return "[join $lines \n]\n\n"
+}

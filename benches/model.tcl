@@ -4,7 +4,6 @@
 #        tclsh benches/model.tcl records RUN_DIRECTORY DOCUMENT RUN_NAME
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -738,7 +737,7 @@ proc model::records {run_directory document run} {
 }
 
 proc model::table {header rows} {
-    return "[crossings::rst_table $header $rows]\n"
+    return "[measure::rst_table $header $rows]\n"
 }
 
 proc model::write_document {document run parameters sections} {

@@ -5,9 +5,9 @@
 # path and the commit checked out now are given
 
 package require csv
+package require json
 
 set datasheet_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $datasheet_root benches crossings.tcl]
 source [file join $datasheet_root benches measure.tcl]
 
 namespace eval datasheet {
@@ -25,6 +25,190 @@ namespace eval datasheet {
     }
     variable cores 2
     variable boltzmann 1.380649e-23
+}
+
+# a configuration file as a dict, read by python's own toml reader
+proc datasheet::read_toml {path} {
+    if {![file readable $path]} {
+        error "no configuration $path"
+    }
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec python3 -c $script $path 2>@1} text]} {
+        if {![regexp {\w+Error: ([^\n]*)} $text -> reason]} {
+            set reason [lindex [split [string trim $text] \n] end]
+        }
+        error "$path is no toml that python reads: $reason"
+    }
+    return [json::json2dict $text]
+}
+
+# the configuration and the files that it includes, first file first: {path dict ...}
+proc datasheet::read_configuration {path} {
+    set top [read_toml $path]
+    set files [list $path $top]
+    if {[dict exists $top include]} {
+        foreach included [dict get $top include] {
+            lappend files $included [read_toml $included]
+        }
+    }
+    return $files
+}
+
+# the entries of one table array ([[spec]], [[bench]], [[corner]]) of a file
+proc datasheet::entries {document name} {
+    if {[dict exists $document $name]} {
+        return [dict get $document $name]
+    }
+    return {}
+}
+
+proc datasheet::key {entry name {default {}}} {
+    if {[dict exists $entry $name]} {
+        return [dict get $entry $name]
+    }
+    return $default
+}
+
+proc datasheet::spec_rows {files} {
+    set rows {}
+    set names {}
+    foreach {path document} $files {
+        foreach section [entries $document spec] {
+            set name [key $section name]
+            set figure [key $section figure]
+            if {$name eq {}} {
+                error "$path: a \[\[spec\]\] row has no name"
+            }
+            if {$name in $names} {
+                error "$path: row $name is given twice"
+            }
+            lappend names $name
+            if {![regexp {^(\w+)\.(\w+)$} $figure -> bench quantity]} {
+                error "$path: row $name has figure '$figure', not BENCH.NAME"
+            }
+            set row [dict create name $name figure $figure bench $bench quantity $quantity \
+                unit [key $section unit] stretch [string is true -strict [key $section stretch false]] \
+                samples [key $section samples 0] statistic [key $section statistic worst] \
+                at [key $section at] \
+                typical_only [expr {[key $section corners] eq {tt}}]]
+            foreach bound {min max} {
+                set value [key $section $bound]
+                if {$value ne {} && ![string is double -strict $value]} {
+                    error "$path: row $name has $bound '$value'"
+                }
+                dict set row $bound $value
+            }
+            if {[dict get $row min] eq {} && [dict get $row max] eq {}} {
+                if {![dict get $row stretch]} {
+                    error "$path: row $name has neither min nor max"
+                }
+                continue
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# distance to the nearer limit: {margin share|unit bound}, the share of a
+# limit's magnitude, or plain units where that limit is 0; a row with a window
+# (echo gain in dB) takes its share of the window's width, because a share of
+# 19 dB would be half the window
+proc datasheet::margin {row value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "row [dict get $row name]: '$value' is no number"
+    }
+    set sides {}
+    if {[dict get $row min] ne {}} {
+        lappend sides min [expr {double($value) - [dict get $row min]}]
+    }
+    if {[dict get $row max] ne {}} {
+        lappend sides max [expr {[dict get $row max] - double($value)}]
+    }
+    if {$sides eq {}} {
+        error "row [dict get $row name] has no limit"
+    }
+    set bound {}
+    foreach {side distance} $sides {
+        if {$bound eq {} || $distance < $nearest} {
+            set bound $side
+            set nearest $distance
+        }
+    }
+    set limit [dict get $row $bound]
+    if {[dict get $row min] ne {} && [dict get $row max] ne {}} {
+        set width [expr {double([dict get $row max]) - [dict get $row min]}]
+        if {$width <= 0} {
+            error "row [dict get $row name] has an empty window"
+        }
+        return [list [expr {$nearest / $width}] share $bound]
+    }
+    if {$limit == 0} {
+        return [list $nearest unit $bound]
+    }
+    return [list [expr {$nearest / abs($limit)}] share $bound]
+}
+
+# values.csv of a signoff run: {row {where value ...} ...}; also returns the netlists named
+proc datasheet::values_file {path} {
+    if {![file readable $path]} {
+        error "no values file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the header of a values file"
+    }
+    set values [dict create]
+    set netlists {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$path, line $number: [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value unit netlist
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$path, line $number: '$value' is no number"
+        }
+        if {$row eq {} || $where eq {}} {
+            error "$path, line $number: no row or no place"
+        }
+        dict lappend values $row $where $value
+        if {$netlist ni $netlists} {
+            lappend netlists $netlist
+        }
+    }
+    return [list $values $netlists]
+}
+
+# 'name = number' lines of a log, as signoff reads them: {name {values}}
+proc datasheet::log_figures {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# one number of a sample's figures; a failed measure or a missing line fails
+proc datasheet::sample_value {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no line '$name = number'"
+    }
+    foreach value [dict get $figures $name] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$name is '$value'"
+        }
+    }
+    return [lindex [dict get $figures $name] end]
 }
 
 # values
@@ -65,7 +249,7 @@ proc datasheet::pick {row pairs} {
             set greatest [list $value $where]
         }
         if {[corner_of $where] eq "tt"} {
-            set margin [lindex [crossings::margin $row $value] 0]
+            set margin [lindex [margin $row $value] 0]
             if {$typical eq {} || $margin < $typical_margin} {
                 set typical [list $value $where]
                 set typical_margin $margin
@@ -119,7 +303,7 @@ proc datasheet::source_words {bench label extracted} {
 
 # values.csv with the label of each row: {values labels}
 proc datasheet::read_values {path} {
-    lassign [crossings::read_values $path] values netlists
+    lassign [values_file $path] values netlists
     set channel [open $path]
     set lines [lrange [split [string trim [read $channel]] "\n"] 1 end]
     close $channel
@@ -177,23 +361,21 @@ proc datasheet::open_items {path} {
 
 # rows of the locked file first, then the project's own
 proc datasheet::rows {config} {
-    set files [crossings::read_configuration $config]
+    set files [read_configuration $config]
     set ordered [concat [lrange $files 2 end] [lrange $files 0 1]]
     set about [dict create]
-    foreach {path sections} $ordered {
-        foreach section [crossings::sections_named $sections spec] {
-            dict set about [crossings::key $section name] [crossings::key $section about]
-        }
-    }
     set fixed {}
-    foreach {path sections} $ordered {
-        foreach section [crossings::sections_named $sections bench] {
-            if {[crossings::key $section no_corners] ne {}} {
-                lappend fixed [crossings::key $section name]
+    foreach {path document} $ordered {
+        foreach section [entries $document spec] {
+            dict set about [key $section name] [key $section about]
+        }
+        foreach section [entries $document bench] {
+            if {[key $section no_corners] ne {}} {
+                lappend fixed [key $section name]
             }
         }
     }
-    return [lmap row [crossings::spec_rows $ordered] {
+    return [lmap row [spec_rows $ordered] {
         dict set row about [dict get $about [dict get $row name]]
         dict set row no_corners [expr {[dict get $row bench] in $fixed}]
     }]
@@ -265,7 +447,7 @@ proc datasheet::characteristics {rows values labels folder pending} {
 
 # rst comment, wrapped
 proc datasheet::comment {text} {
-    set lines [split [string trim [crossings::paragraph $text]] "\n"]
+    set lines [split [string trim [measure::paragraph $text]] "\n"]
     return ".. [join $lines "\n   "]\n\n"
 }
 
@@ -322,7 +504,7 @@ proc datasheet::table_main {values_path run} {
 
     set text [comment "generated by doc/datasheet.tcl (make datasheet) from $run, with the rows of\
         $config; the next run overwrites it"]
-    append text [crossings::paragraph "The table below is generated by doc/datasheet.tcl, which ``make\
+    append text [measure::paragraph "The table below is generated by doc/datasheet.tcl, which ``make\
         datasheet`` runs, from $run, with the rows and limits of $config. The minimum and maximum are taken over every corner, condition and\
         mismatch sample that the row runs at, with the place in parentheses. The typical value is the one\
         at tt, or the one nearest the limit where tt has several. A row whose bench simulates no corner\
@@ -337,7 +519,7 @@ proc datasheet::table_main {values_path run} {
     set items [open_items $pending]
     set text [comment "generated by doc/datasheet.tcl (make datasheet) from $pending at [commit_words $pending];\
         the next run overwrites it"]
-    append text [crossings::paragraph "The open items below are those of $pending at [commit_words $pending], with\
+    append text [measure::paragraph "The open items below are those of $pending at [commit_words $pending], with\
         their reasons as written there."]
     set lines {}
     foreach {key reason} $items {
@@ -428,7 +610,7 @@ proc datasheet::log_value {path name} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {[catch {crossings::sample_value [crossings::log_figures $text] $name} value]} {
+    if {[catch {sample_value [log_figures $text] $name} value]} {
         error "$path: $value"
     }
     return $value
@@ -495,10 +677,10 @@ proc datasheet::extraction_words {folder} {
 
 proc datasheet::temperature {corner} {
     variable config
-    foreach {path sections} [crossings::read_configuration $config] {
-        foreach section [crossings::sections_named $sections corner] {
-            if {[crossings::key $section name] eq $corner} {
-                return [crossings::key $section temp]
+    foreach {path document} [read_configuration $config] {
+        foreach section [entries $document corner] {
+            if {[key $section name] eq $corner} {
+                return [key $section temp]
             }
         }
     }

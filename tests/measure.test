@@ -180,6 +180,27 @@ test unknown-kind {an unknown kind fails} -body {
 } -match glob -result {failed: *unknown kind*}
 
 file delete -force $scratch
+# tables
+
+test table-cells-verbatim {numbers in a table keep the text they were given, and an empty cell reads none} -body {
+    measure::rst_table {name value} {{gain 0.000} {pole 1.386e+06} {span 31.60} {open {}}}
+} -result "====  =========
+name  value
+====  =========
+gain  0.000
+pole  1.386e+06
+span  31.60
+open  none
+====  ========="
+
+test table-none-width {a column of empty cells is as wide as none} -body {
+    measure::rst_table {a b} {{x {}}}
+} -result "=  ====
+a  b
+=  ====
+x  none
+=  ===="
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "measure: $passed passed, $failed failed"
