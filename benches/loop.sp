@@ -20,7 +20,7 @@ vsource source 0 0
 rsource source coupled 200
 ccouple coupled pad 1u
 
-xdut pad core_out out vbp vbp rx_en trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out iref vdd vdd5 0
+xdut pad core_out out vbp vbp rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref vdd vdd5 0
 + clampreceiver_open
 cload out 0 10p
 ccmp cmp_out 0 5f
