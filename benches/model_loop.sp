@@ -21,7 +21,7 @@ vclk cmp_clk 0 0
 * closes it for the operating point, and a 1 F capacitor drives inn for ac
 .subckt model_channel_open pad out drive rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_clk cmp_out iref
 + vdd vdd5 vss
-xdrv rx_en stby gate5 clamp vdd vdd5 vss gatedrv
+xdrv rx_en stby pad gate5 clamp vdd vdd5 vss gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
 xcore lna_in inn out vbp vcas trim_a trim_b vdd vss lna_core
 xfeedback out feedback vss lna_feedback

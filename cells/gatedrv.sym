@@ -17,6 +17,9 @@ T {rx_en} -75 -86 0 0 0.2 0.2 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=stby dir=in}
 L 7 -100 -60 -80 -60 {}
 T {stby} -75 -66 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=pad dir=in}
+L 7 100 0 80 0 {}
+T {pad} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=gate5 dir=out}
 L 7 100 -80 80 -80 {}
 T {gate5} 75 -86 0 1 0.2 0.2 {}

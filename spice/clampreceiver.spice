@@ -12,7 +12,7 @@ xchannel pad out out vbp vbp rx_en stby trim4 trim3 trim2 trim1 trim0 trimh cmp_
 + cmp_clk cmp_out iref vdd vdd5 vss
 
 * receive path
-xdrv rx_en stby gate5 clamp vdd vdd5 vss gatedrv
+xdrv rx_en stby pad gate5 clamp vdd vdd5 vss gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd vss trsw
 xamp lna_in core_out out vin_ref vbp vcas trim_a trim_b vdd vss lna
 
