@@ -87,8 +87,8 @@ and the limits it includes.
        must be taken at 3 sigma.
      - minor
      - A fixed half unit on trim_b, and vbp_dac from the tail mirror so the trim scale tracks gm1. The
-       half unit was later found unable to centre a sign-only search (design notes), so the residual is
-       up to one step and the trimmed budget is 1.74 mV.
+       half unit was later found unable to centre a sign-only search (design notes), and it is now steered
+       to trim_a by trimh once the search ends, so the residual is within half a step each way (row 26).
      - row offset_trimmed; logic bench (row logic_bench) with thresholds exactly between two codes
    * - 12
      - The replica loop in biasgen is a feedback loop with no stability row, and one injection at out
@@ -188,3 +188,128 @@ pairs of supply and temperature ends. The design notes give each fix with the ru
      - minor
      - out_ref from biasgen in the bench; comparator pair 40/1 and clocked tail 8/0.15.
      - row comparator_offset at every corner
+
+Review of the drawn core, the model, the logic and the datasheet
+----------------------------------------------------------------
+
+The channel with its core drawn and extracted, the model, the trim logic through the stock flow and the
+datasheet was read as a designer reads it at a design review: the netlists, the benches, the layout
+script and the waveforms of single benches, re-run for the sequences that the benches had left out (receive
+left on through a pulse, one supply absent, a power cycle after production test). The fixes below are in
+the design, and each row names what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - rx_en held high while the 8 V pulse fires: gate5, held by its 2 MOhm keeper alone about 390 ns after
+       rx_en rose, is lifted with the pad, lna_in reaches 2.10 to 2.37 V, and out is still 259 mV from its
+       baseline 1.5 us after the pulse (tt, rx_en high 0.5 us before it). More than 1.98 V stands across the
+       clamp and the input protection.
+     - serious
+     - gate5 is driven to vlim by a 20/0.5 pull-up through all of receive, and a pad detector in the vdd5
+       domain pulls gate5 down, closes the clamp and holds receive off while the pad is above about 0.9 V,
+       then runs the normal receive entry once the pad falls.
+     - rows interlock_input_low, interlock_input_high and interlock_recovery (own rows) at every corner,
+       vdd5 at both ends, rx_en high 0.5 and 5 us before the pulse; fault receive_gate_input_on_awake
+   * - 25
+     - vdd at 0 V with vdd5 up: the keeper ties gate5 to vlim and the only pull-down is driven from vdd
+       logic, so the switch is on, lna_in reaches 1.94 V on a pulse and 0.20 mA flows into the absent rail.
+     - serious
+     - A 16/0.5 pull-down in the vdd5 domain holds gate5 low unless vdd is present. With vdd5 absent receive
+       is held off and the clamp is on.
+     - rows supply_loss_input_low, supply_loss_input_high and supply_loss_current (own rows, peak current
+       either way into the absent rail) at every corner, either supply absent
+   * - 26
+     - The DAC step is now 0.73 to 1.1 mV at the input, and the sign-only search leaves up to one full step
+       on one side, a trimmed budget of 2.1 to 2.2 mV against 2.0 mV. Ten seeds a corner do not bound it,
+       and 50 seeds at tt already reach 1.54 mV.
+     - serious
+     - trimh steers the DAC's half unit to trim_a, half a code step, and trim_sar raises it with done, so
+       the residual lies within half a step each way. The budget is 0.55 + 0.6 + 0.5 = 1.65 mV.
+     - row offset_trimmed; logic bench (the residual within half a step at every code); the swept-offset
+       row offset_trimmed_swept of ``make mismatch`` at each trim corner
+   * - 27
+     - The trim is lost at every power-up, because trim_sar resets its code to 10000 and has no input for a
+       stored one; the offset before trim spans -2.9 to 3.2 mV.
+     - serious
+     - trim_sar takes a stored code on load, load_code and load_half while idle, and the datasheet gives
+       the power-up sequence.
+     - row logic_bench (every stored code, a load during a search, start and load together, a reset after
+       a load); row logic_reset; rows flow_violations and flow_slack on the new logic
+   * - 28
+     - lna_core's core_bandwidth row was listed as a fault of signoff, while signoff holds a row of kind
+       analog open by design while its bench uses undrawn blocks.
+     - moderate
+     - The pending row is a project item, open until biasgen, trimdac and the comparator are drawn.
+     - signoff/pending
+   * - 29
+     - The start-up figure of 2.09 us was the bench's own 2 us receive delay plus about 90 ns, and said
+       nothing of the bias. Nothing held the start-up from standby.
+     - moderate
+     - The start-up bench prints bias_settle_us from a run without receive, and runs powered up awake and
+       in standby.
+     - rows startup and startup_standby (own row); figure startup.bias_settle_us
+   * - 30
+     - In the drawn core the second stage's MND and MNO sat side by side, and the mirror's MPD and MPO
+       kept one order in both rows, so gradients were not cancelled.
+     - minor
+     - The second stage is drawn as MNO, MND, MNO, and each mirror row has its diode in the middle, the
+       second row mirrored so both rows share one centroid.
+     - lna_core's DRC and LVS; row core_bandwidth on the extraction
+   * - 31
+     - The README said every figure was simulated on an extracted netlist, the design notes gave 2.17 mW and
+       a cascode 65 mV above V_DSAT at ss_cold, and the datasheet said gate5 stops near 2.3 V in any receive.
+     - minor
+     - Each corrected from a run: only lna_core is extracted, the channel draws 2.04 mW at tt, the cascode
+       keeps 4 mV at ss_cold, and gate5's level in every sequence is given with its row.
+     - channel bench (row power); a scratch operating-point deck at ss_cold; the interlock rows
+   * - 32
+     - The crossing and mismatch runner (1,200 lines of Tcl) parsed the configuration by hand, judged rows
+       and checked signoff's values against its own.
+     - moderate
+     - ``make crossings`` and ``make mismatch`` run ``signoff sim`` on configurations of their own in
+       signoff/extended, and the tables are signoff's own. The datasheet reads the configuration with
+       python's toml reader.
+     - ``make crossings``; ``make mismatch``; tests/crossings.test
+   * - 33
+     - The model bench wrote its three simulations as Tcl strings inside its driver.
+     - minor
+     - They are plain decks under benches/ (model_loop, model_channel, model_element), which the driver
+       includes after the corner's header and netlist.
+     - row model_gain; tests/model.test
+   * - 34
+     - A wake 300 ns before the pulse left vin_ref 1.1 mV low when the clamp opened at ff_cold (the string's
+       time constant was near 280 ns), and out was 11 mV from its settled level in the recovery window.
+     - serious
+     - The string carries twice the current on segments of half the resistance, so its time constant
+       halves.
+     - rows wake_recovery, wake_echo_typical and wake_echo (own rows) at every corner, vdd5 and receive
+       delay
+   * - 35
+     - gate_hold could not fail: its bench fed vin_ref from an ideal source, and a resistor keeper cannot
+       droop.
+     - moderate
+     - The bench takes vin_ref from biasgen and the junction leakage of the switch, the driver and the pad
+       at the corner's temperature, and measures gate5 below vlim, so a released or floating gate5 fails.
+     - row gate_hold at every corner
+   * - 36
+     - With gate5 driven from vlim through receive, vdd5 ripple reaches the switch's gate: psrr to vdd5 fell
+       from 60.3 to 41.9 dB at tt, because vlim's bias pfet works in triode and its current follows vdd5.
+     - moderate
+     - The bias pfet's gate is filtered (about 0.5 MOhm to vss, 1 pF to vdd5), so vlim follows vdd5 at
+       -30 dB.
+     - row psrr (both rails)
+   * - 37
+     - In standby vlim's bias would draw 1.4 uA from vdd5 (6.8 uW), more than half the standby budget, but
+       cut altogether it could not recharge in the 300 ns of a wake.
+     - moderate
+     - The bias is cut in standby and a trickle of three 0.42/20 pfets in series (about 0.5 uA) keeps vlim
+       within a few millivolts of its level 300 ns after stby falls.
+     - rows standby_power_typical, standby_power, wake_recovery (own rows)
