@@ -14,9 +14,10 @@ namespace eval crossings {
     # set, configuration, document, then each run's name and arguments
     variable sets {
         crossings signoff/extended/crossings.toml doc/crossings.rst {
-            benches {channel pulse startup noise ac loop psrr biasgen hd3 gatehold model trim --samples 0}
+            benches {channel pulse startup noise ac loop psrr biasgen hd3 gatehold standby wake interlock
+                supplyloss model trim --samples 0}
             comparator {comparator --samples 20 --corner
-                ss_cold_high_4v5,ss_hot_high_4v5,ff_hot_1v62_4v5,ff_cold_low_4v5,sf_4v5,fs_4v5}
+                ss_cold_high_4v5,ss_hot_high_4v5,ff_hot_1v62_5v5,ff_cold_low_5v5,sf_4v5,fs_5v5}
         }
         mismatch signoff/extended/mismatch.toml doc/mismatch.rst {
             trim_tt {trim --corner tt --samples 50}
@@ -30,10 +31,11 @@ namespace eval crossings {
     variable introductions {
         crossings {The five corners of signoff/clampreceiver.toml pair slow silicon with the low supply and fast
             silicon with the high one. signoff/extended/crossings.toml includes that configuration and adds the
-            crossings that those corners leave out, each at vdd5 of 4.5 V (suffix 4v5) and 5.5 V (5v5): ss at
-            1.62 V with high-resistance poly at 0 C (ss_cold_high) and 85 C (ss_hot_high), ff at 1.62 V and 85 C
-            with low poly (ff_hot_1v62), ff at 1.98 V and 0 C with low poly (ff_cold_low), and sf and fs at 1.8 V
-            and 27 C with typical poly. The first run simulates every bench that has a corner, with no mismatch,
+            crossings that those corners leave out: ss at 1.62 V with high-resistance poly at 0 C (ss_cold_high)
+            and 85 C (ss_hot_high), ff at 1.62 V and 85 C with low poly (ff_hot_1v62), ff at 1.98 V and 0 C with
+            low poly (ff_cold_low), and sf and fs at 1.8 V and 27 C with typical poly. vdd5 is 4.5 V (suffix 4v5)
+            with slow and sf silicon and 5.5 V (5v5) with fast and fs, and every row whose conditions name vdd5
+            (the pulse, early-receive, interlock and wake rows) runs at both ends as in CI. The first run simulates every bench that has a corner, with no mismatch,
             so each row is judged at its own corners, the five and the twelve crossings, and rows limited to tt
             stay at tt. The trim bench runs at one crossing of each process and poly (row
             offset_trimmed_crossings), because it trims at 1.8 V and 27 C and re-measures at the supply and

@@ -6,8 +6,10 @@ transmit pulse with one supply absent
 * vdd_absent = 1: vdd held at 0 V by its source with vdd5 up, rx_en and iref low with it
 * vdd_absent = 0: vdd5 held at 0 V with vdd up and receive requested
 .param vdd_absent = 1
-.param vdd_level = {vdd_absent ? 0 : vdd}
-.param vdd5_level = {vdd_absent ? vdd5 : 0}
+.param corner_vdd = {vdd}
+.param corner_vdd5 = {vdd5}
+.param vdd_level = {vdd_absent ? 0 : corner_vdd}
+.param vdd5_level = {vdd_absent ? corner_vdd5 : 0}
 
 vdd vdd 0 {vdd_level}
 vdd5 vdd5 0 {vdd5_level}

@@ -222,7 +222,9 @@ asar [clock_digital reset_digital start_digital low_digital low_digital low_digi
 + [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 trimh_digital strobe_digital done_digital] sar
 aoutputs [trim_digital4 trim_digital3 trim_digital2 trim_digital1 trim_digital0 trimh_digital strobe_digital
 + done_digital] [trim_logic4 trim_logic3 trim_logic2 trim_logic1 trim_logic0 trimh_logic strobe_logic done] logic_out
-.model logic_in adc_bridge in_low=0.6 in_high=1.2
+* one threshold and no unknown band: a time point inside an edge would give an unknown, and
+* 0 to x to 1 is two rising edges for the sar
+.model logic_in adc_bridge in_low=0.9 in_high=0.9
 .model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
 .model sar d_cosim simulation="ivlng" sim_args=["@VVP@"]
 

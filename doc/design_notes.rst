@@ -317,3 +317,131 @@ test, not part of CI) an unknown start makes the one-hot state registers unknown
 to a known level whenever rst_n is high, as the trim bench and a production tester drive it. start has no
 synchroniser, so it must also come from the same 10 MHz clock; the self-checking testbench passes on the
 same final netlist (failures = 0 in that run).
+
+Loop bench lost its ports
+-------------------------
+
+When stby and trimh were added to the channel, the loop bench's instance of clampreceiver_open, split over
+two lines, kept its old port list, and ngspice stopped with "Too few parameters for subcircuit type
+clampreceiver_open", so phase_margin had no value (loop bench, tt, run alone). Every bench is now run once
+at tt after a change of the channel's ports, and the loop bench gives 80.1 degrees there.
+
+Receive left on through a pulse
+-------------------------------
+
+With rx_en high when the pulse fired, gate5 was held by its keeper alone and rose about 0.6 V for each volt
+of the pad's edge. lna_in followed the pad to 2.18 V and out was 259 mV off its baseline in the recovery
+window (interlock bench, tt, vdd5 of 5 V, rx_en high 0.5 us before the pulse). Keeping the 2/0.5 pull-up
+on through receive still let lna_in reach 1.59 V, because the edge rises at about 2.5 V/ns, and after the
+pulse the switch left lna_in at the pad's 0 V, which Rb alone returns, so out was 212 mV off (the same
+bench). The pull-up is now 20/0.5 and stays on through receive, and the release logic and the keeper are
+gone. A pad detector in the vdd5 domain pulls gate5 down and holds receive off while the pad is high, so
+the normal receive entry runs after the pulse. The pad reaches the detector through a g5v0d10v5 nfet whose
+gate is on vdd5, so no gate oxide sees the 8 V.
+
+The detector's first inverter, 0.5/1 over 2/0.5, tripped near 2 V on the pad, and lna_in reached 1.407 V at
+ss_cold with vdd5 of 5.5 V (interlock bench). With a 6/0.5 nfet under a 0.42/2 pfet it trips at 0.86 to
+0.99 V. When the pull-up's gate was then driven to vdd5 together with the gate5 pull-down, the 5 V step
+coupled through MPU and lifted gate5 by 0.13 V before it fell, and lna_in reached 1.427 V (the same case).
+MPU is now turned off one gate after the pull-down, which takes that charge, and the case gives 1.345 V.
+
+vlim carried vdd5 ripple to the switch
+--------------------------------------
+
+With gate5 tied to vlim through the pull-up, psrr to vdd5 fell from 60.3 to 41.9 dB at tt (psrr bench, tt).
+vlim's bias pfet works in triode (a V_SD of 2.7 V against about 4 V of overdrive), so its current follows
+vdd5, and vlim moved at -21.5 dB from vdd5 at 3.5 MHz (a scratch ac deck of gatedrv alone). The bias
+pfet's gate now goes to vss through about 0.5 MOhm and to vdd5 through about 1 pF. vlim is then at -30 dB,
+and psrr to vdd5 is 44.9 dB at tt (psrr bench, tt).
+
+Charge into an absent vdd
+-------------------------
+
+With vdd at 0 V the detector's level shifter back to vdd pushed a 25.8 uA peak into the rail (supply-loss
+bench, tt). A 5 V edge on the gate of its pfet couples through the gate capacitance into its vdd well. That
+gate is now driven by a slow, small inverter loaded by a 5 by 5 um MIM, which gave 9.4 uA. The rest came
+from lna_in, lifted by gate5 through the unpowered amplifier's input (4.3 uA of a 7.1 uA peak, the same
+bench with probes in a scratch copy of the channel). The vdd-absent pull-down on gate5 is now 16/0.5, and
+vlim's bias stays on while vdd is absent. The peak is 5.4 uA at tt and 6.2 uA at worst (ff_cold). Holding
+the vdd-domain gates of the driver low while vdd is absent raised the peak at ff_hot to 8.7 to 10 uA, so it
+was not kept.
+
+Standby trickle for vlim
+------------------------
+
+Cut altogether in standby, vlim could not recharge in the 300 ns of a wake, and a single 0.42/20 pfet
+with its gate on vlim drew 1.36 uA in standby (6.8 uW at tt). The model has no bin beyond L = 20, so the
+trickle is three such devices in series, which draw 0.49 uA for 2.46 uW and keep vlim within 2.4 to 7.2 mV
+of its level 300 ns after stby falls (a scratch standby deck of gatedrv and trsw, tt and each corner).
+
+Reference string too slow for a wake
+------------------------------------
+
+Powered down in standby, the reference string restarted from vss. Its 23.75 uA into 44 segments and the
+10 pF on out_ref gave vin_ref a time constant of about 220 ns (280 ns at ff_cold). At ff_cold with receive
+100 ns after the pulse, vin_ref was still 1.13 mV low when the clamp opened 1.19 us after stby fell, Rb
+carried that error into the recovery window, and out was 11.0 mV from its settled level (wake bench on a
+scratch copy of the netlists, ff_cold). The string now carries 47.5 uA on res_high_po_5p73 segments of half
+the resistance, so its time constant halves and out_ref stays near 0.5 V, and MNCR is 5.7 um wide to keep
+its current density. Recovery after a wake is 1.6 to 4.9 mV over every corner, vdd5 and receive delay
+(wake bench run alone at the five corners), and the channel draws 2.04 mW at tt (channel bench, tt).
+
+The first wake bench took its baseline from out 3.9 to 4.9 us after the pulse, where out was still 1 to
+2 mV below its settled level, because the clamp's release error decays through Rb over microseconds. That
+baseline read 4.48 mV at tt, while out's settled receive level gave 7.31 mV (the same deck with both
+baselines, tt, before the string change). The wake bench now takes its baseline from a second run of the
+same deck, awake in receive from the operating point, as the pulse bench does.
+
+Trim residual left on one side
+------------------------------
+
+The search clears a bit whenever out is above out_ref, so it ends with out up to one step below out_ref,
+and the fixed half unit on trim_b shifts the search and its result alike, so it cannot centre that. With
+the step now 0.73 to 1.1 mV the budget was 1.1 + 0.6 + 0.5 = 2.2 mV against 2.0 mV (the residual, the
+comparator at 3 sigma referred to the input, and drift). trimdac now steers the half unit to trim_a while
+trimh is high, which moves the differential current by one unit, half a code step, and trim_sar raises
+trimh with done. The residual then lies within half a step each way, and the budget is
+0.55 + 0.6 + 0.5 = 1.65 mV. With an input offset injected at the pad and swept from 0 to 1.05 mV, the
+trimmed offset was at most 0.82 mV at tt and 0.93 mV at ss_cold (trim bench with the sweep, 8 points at each
+corner, run alone), and on 8 seeded samples at most 0.47 mV (trim bench at tt, ss_cold, ff_hot and ff_cold,
+2 samples each, run alone).
+
+Trim lost at power-up
+---------------------
+
+trim_sar reset its code to 10000 and had no input for a stored code, so the trim found at production test
+was lost at every power cycle. It now has the inputs load, load_code[4:0] and load_half. In the idle state
+load copies them to the code and trimh and raises done. start takes priority over load, and load is
+ignored during a search. Like start, load must be driven whenever rst_n is high, because an unknown input
+makes the one-hot state registers unknown in the gate netlist. The flow routes the new design with no
+violation and a worst slack of 0.196 ns, a hold path at the fast corner (flow run alone).
+
+Matching in the drawn core
+--------------------------
+
+The second stage was drawn as MND beside MNO, and each mirror row as MPD beside MPO in the same order, so
+a gradient along the rows set a systematic offset. The second stage is now MNO, MND, MNO (3, 2 and 3
+fingers), and each mirror row has its diode in the middle. The 13 output fingers of a row do not split
+evenly, so the rows hold 6, 4, 7 and 7, 4, 6, and the two rows share one centroid. Their rings then break at
+different places, which Magic refused where the rows abutted, so the rows stand 0.6 um apart in one n-well.
+The core is now 5800.7 um2, clean in Magic's and KLayout's DRC, matches in LVS, and gives 17.64 MHz at
+worst on core_bandwidth (lna_core configuration, run alone with ``signoff run``).
+
+Unknown clock edges in the trim bench
+-------------------------------------
+
+One sample of ten at ff_cold ended its search with four comparator strobes, not five, and the trim bench
+stopped (CI-style ``signoff run`` of the channel, ff_cold sample 4). A copy of trim_sar that printed its
+inputs showed clk going from 0 through x to 1 at one edge: the bridge from the analog clock gave an unknown
+wherever a time point fell inside the 1 ns edge, between its 0.6 V and 1.2 V thresholds, and 0 to x to 1
+is two rising edges in Verilog, so the search stepped twice and lost a strobe. The bridges into trim_sar
+now have one threshold at 0.9 V and no unknown band, and the same sample searches with five strobes (the
+same run repeated with the deck's own ngspice start-up file). The rule holds for any logic driven from an
+analog edge in d_cosim.
+
+Supply-loss bench and the corner's vdd
+--------------------------------------
+
+The supply-loss deck set its sources from vdd and vdd5 inside expressions only, and signoff refused its
+three rows because the deck never used {vdd} as such. The deck now reads the corner's supplies into
+parameters of its own (corner_vdd, corner_vdd5) and sets the absent rail from those.
