@@ -13,13 +13,13 @@ namespace eval crossings {
 
     # set, configuration, document, then each run's name and arguments
     variable sets {
-        crossings signoff/extended/crossings.toml doc/crossings.rst {
+        crossings benches/crossings.toml doc/crossings.rst {
             benches {channel pulse startup noise ac loop psrr biasgen hd3 gatehold standby wake interlock
                 supplyloss model trim --samples 0}
             comparator {comparator --samples 20 --corner
                 ss_cold_high_4v5,ss_hot_high_4v5,ff_hot_1v62_5v5,ff_cold_low_5v5,sf_4v5,fs_5v5}
         }
-        mismatch signoff/extended/mismatch.toml doc/mismatch.rst {
+        mismatch benches/mismatch.toml doc/mismatch.rst {
             trim_tt {trim --corner tt --samples 50}
             trim_ss_cold {trim --corner ss_cold --samples 20}
             trim_ff_hot {trim --corner ff_hot --samples 10}
@@ -30,7 +30,7 @@ namespace eval crossings {
 
     variable introductions {
         crossings {The five corners of signoff/clampreceiver.toml pair slow silicon with the low supply and fast
-            silicon with the high one. signoff/extended/crossings.toml includes that configuration and adds the
+            silicon with the high one. benches/crossings.toml includes that configuration and adds the
             crossings that those corners leave out: ss at 1.62 V with high-resistance poly at 0 C (ss_cold_high)
             and 85 C (ss_hot_high), ff at 1.62 V and 85 C with low poly (ff_hot_1v62), ff at 1.98 V and 0 C with
             low poly (ff_cold_low), and sf and fs at 1.8 V and 27 C with typical poly. vdd5 is 4.5 V (suffix 4v5)
@@ -41,7 +41,7 @@ namespace eval crossings {
             offset_trimmed_crossings), because it trims at 1.8 V and 27 C and re-measures at the supply and
             temperature ends itself. The second run samples the comparator at each crossing. The logic and flow
             benches have no corner and are left out.}
-        mismatch {signoff/extended/mismatch.toml includes signoff/clampreceiver.toml and adds rows for the trim
+        mismatch {benches/mismatch.toml includes signoff/clampreceiver.toml and adds rows for the trim
             bench. Each trim run samples mismatch at one corner, and also runs offset_trimmed_swept without
             mismatch, where an input offset is injected at the pad and swept from 0 to 1.05 mV in steps of
             0.15 mV, more than one DAC step, so its worst value bounds the trim residual at that corner whatever

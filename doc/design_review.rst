@@ -274,8 +274,9 @@ the design, and each row names what covers it.
      - The crossing and mismatch runner (1,200 lines of Tcl) parsed the configuration by hand, judged rows
        and checked signoff's values against its own.
      - moderate
-     - ``make crossings`` and ``make mismatch`` run ``signoff sim`` on configurations of their own in
-       signoff/extended, and the tables are signoff's own. The datasheet reads the configuration with
+     - ``make crossings`` and ``make mismatch`` run ``signoff sim`` on configurations of their own
+       (benches/crossings.toml, benches/mismatch.toml), kept out of signoff/ so that CI does not run
+       these longer sweeps, and the tables are signoff's own. The datasheet reads the configuration with
        python's toml reader.
      - ``make crossings``; ``make mismatch``; tests/crossings.test
    * - 33

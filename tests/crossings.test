@@ -82,7 +82,7 @@ test run-met {a run with exit status 0 writes its table and passes} -body {
     lassign [stub_run 0 [file join $cases crossings_table.md] {crossings ac --corner sf_4v5 --samples 0}] \
         failed message document given
     list $failed [string match "*exit status 0*16.93*" $document] $given
-} -output {*} -match glob -result {0 1 {{sim signoff/extended/crossings.toml ac --corner sf_4v5 --samples 0 -j * --out build/crossings/one}}}
+} -output {*} -match glob -result {0 1 {{sim benches/crossings.toml ac --corner sf_4v5 --samples 0 -j * --out build/crossings/one}}}
 
 test run-missed {a run with exit status 1 is written and fails the whole} -body {
     lassign [stub_run 1 [file join $cases crossings_table.md] {mismatch comparator --corner tt --samples 5}] \
