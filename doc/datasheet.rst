@@ -8,25 +8,27 @@ connects the pad to a non-inverting two-stage amplifier with 20 dB of closed-loo
 drives the echo into a 10 pF routing load. The first stage is a pfet_01v8 pair with res_high_po loads,
 whose drop sets the gate bias of an nfet_01v8_lvt common-source second stage. A 5-bit current-steering
 DAC, a StrongARM comparator and the successive-approximation logic trim_sar null the amplifier's offset
-once, at production test.
+once, at production test, and trim_sar loads the stored code at every power-up. Between pulses the channel
+can be put into standby, in which it draws a few microwatts.
 
 Block diagram
 -------------
 
 ::
 
-              rx_en
+           rx_en, stby
                 |
-           +---------+  gate5 (0 V, or vlim near 2.3 V, then held by a keeper)
-           | gatedrv |------------------+        clamp
-           +---------+                  |          |
+           +---------+  gate5 (0 V, or vlim near 2.3 V), clamp
+           | gatedrv |<-- pad (detector) ------+
+           +---------+                         |
+                | gate5, clamp                 |
   pad ------------------------[ trsw: series nfet_g5v0d10v5, clamp to vin_ref ]--- lna_in
                                                                                       |
-  iref --> [ biasgen: replica loop, reference string ] -- vbp, vin_ref, out_ref, vcas  |
-                                                                                      v
-  trim[4:0] --> [ trimdac ] -- trim_a, trim_b -->  [ lna: lna_core, Rf, Rg, Rb ] ----> out (10 pF)
+  iref, stby ----> [ biasgen: replica loop, reference string ] -> vbp, vin_ref,       |
+                                                                  out_ref, vcas       v
+  trim[4:0], trimh -> [ trimdac ] -> trim_a, trim_b -> [ lna: lna_core, Rf, Rg, Rb ] -> out (10 pF)
                                                                                       |
-  cmp_clk -----------------------------> [ comparator: out against out_ref ] --> cmp_out
+  cmp_clk ----------------------------> [ comparator: out against out_ref ] -------> cmp_out
 
 .. list-table::
    :header-rows: 1
@@ -38,28 +40,31 @@ Block diagram
      - Series nfet_g5v0d10v5 from pad to lna_in, a minimum nfet_01v8 clamp from lna_in to vin_ref with a
        dummy, and input protection by the drain junctions of off devices.
    * - gatedrv
-     - Level shifter to vdd5 with make-before-break outputs clamp and gate5. The gate5 on-level vlim is set
-       by two wide g5v0d10v5 diodes, and the pull-up is released once the gate is up, after which a keeper
-       of about 2 MOhm holds it.
+     - Level shifter to vdd5 with make-before-break outputs clamp and gate5, a pad detector, a pull-down
+       that holds gate5 low while vdd is absent, and the standby input. gate5 is driven to vlim, set near
+       2.3 V by two wide g5v0d10v5 diodes, throughout receive.
    * - lna
      - lna_core (drawn in Magic, input pair as a cross-coupled quad of four 40/0.5 halves) with Rf and Rg
        of one poly unit (Rf/Rg of 10) and Rb of about 2 MOhm from lna_in to vin_ref. The Miller capacitor is
        cap_mim_m3_1 with its bottom plate on out.
    * - trimdac
-     - 31 pfet_01v8_lvt unit sources and a half unit, biased from vbp and steered to trim_a or trim_b.
+     - 31 pfet_01v8_lvt unit sources and a half unit, biased from vbp and steered to trim_a or trim_b. The
+       half unit sits on trim_b while trimh is low and on trim_a while it is high, half a code step.
    * - comparator
      - StrongARM with an nfet_01v8_lvt input pair and a NAND latch that holds through the precharge.
    * - biasgen
      - Mirrors of iref, a replica loop that sets the tail current so that the load drop equals the second
-       stage's V_GS, the reference string for vin_ref and out_ref, and the cascode bias vcas.
+       stage's V_GS, the reference string for vin_ref and out_ref, and the cascode bias vcas. In standby it
+       sinks iref to vss and holds vbp at vdd and vcas at vss, so every current of the channel stops.
    * - trim_sar
-     - 5-bit successive-approximation search with the comparator strobe and done. It is hardened apart
-       from the channel and drives trim[4:0] and cmp_clk.
+     - 5-bit successive-approximation search with the comparator strobe, the half-step output trimh and
+       done, and a load of a stored code. It is hardened apart from the channel and drives trim[4:0], trimh
+       and cmp_clk.
 
 The input sits at vin_ref, near vss, because the pfet_01v8 pair needs a V_SG of 1.2 to 1.35 V. Rg returns
 to vss, so out settles at vin_ref times the closed-loop DC gain. The pad sits at 45 mV in receive and out
 at 0.497 V (channel and pulse benches, tt, lna_core extracted and the other blocks schematic, in the CI
-run on a clean clone of commit 380bd02). out_ref, the
+run on a clean clone of commit 392cd16). out_ref, the
 comparator's reference, is a tap of the same string and tracks it.
 
 Ports
@@ -81,9 +86,15 @@ Ports
    * - rx_en
      - input
      - High is receive (switch on, clamp off), low is transmit (switch off, clamp on).
+   * - stby
+     - input
+     - High is standby (switch off, clamp on, every current off), whatever rx_en does.
    * - trim4 to trim0
      - input
      - Trim DAC code. Code 16 steers one unit to trim_a, which the half unit on trim_b centres.
+   * - trimh
+     - input
+     - High steers the half unit to trim_a, half a code step up. Low with code 16 is the DAC's centre.
    * - cmp_clk
      - input
      - Comparator strobe, held low in receive.
@@ -169,7 +180,8 @@ generator starts. Receive must not be entered sooner than 2 us after vdd, vdd5 a
 gate5 on-level vlim charges from a weak source in that time. A receive entered straight from power-up
 brings the pad to vin_ref only through Rb, and out then takes about 14 us to settle instead of the
 start-up figure in the table (start-up bench with rx_en high from power-up, tt, schematic, run alone with
-``signoff sim`` before the bench was given its present sequence).
+``signoff sim`` before the bench was given its present sequence, on the earlier gate driver). The channel
+may also be powered up in standby, as the next sections describe.
 
 Transmit and receive
 ~~~~~~~~~~~~~~~~~~~~
@@ -178,15 +190,74 @@ rx_en must fall at least 200 ns before the transmit pulse. The clamp turns on fi
 it, so the amplifier input is never left floating. The pad may then swing from 0 to 8 V.
 
 rx_en rises 100 to 300 ns after the pulse ends. gate5 rises first, so the pad, left near 0 V by the pulser,
-is pulled to vin_ref through the switch and the clamp together. The gate5 pull-up is released about 390 ns
-after rx_en rises, and the clamp opens about 650 ns after it (a sequence deck of gatedrv and trsw on their
-schematics at the kit's process corners, described in the design notes, section Gate driver timing). From
-then on gate5 is held by its keeper alone, so ripple on vdd5 does not reach lna_in through the switch's
-gate capacitance. gate5 settles at 2.27 V (gatehold bench, tt, gatedrv schematic, the same CI run). cmp_clk must stay low and the trim code must stay at its trimmed value during receive.
+is pulled to vin_ref through the switch and the clamp together, and the clamp opens about 560 ns after
+rx_en rises. gate5 is driven to vlim through all of receive 2.27 V at tt and 2.13 to 2.34 V over the corners, gatehold bench in the CI run on a clean clone of
+commit 392cd16. cmp_clk must stay low and the trim
+code must stay at its trimmed value during receive.
 
-Because gate5 stops near 2.3 V, a receive enabled too early, while the pad is still at 8 V, lets lna_in
-rise only to about that level less the switch's threshold. That case is a row of its own
-(early_receive_input), with receive enabled 50 ns before the pulse ends.
+The channel protects its input whatever rx_en does. Whenever the pad rises above about 0.9 V, a detector in
+the vdd5 domain pulls gate5 down within about a nanosecond, closes the clamp and holds receive off, and the
+normal receive entry runs once the pad falls below that level. The pulser must therefore return the pad
+below 0.9 V after each pulse, because the switch stays open while the pad is held above it. A pulse fired
+with rx_en high is covered by the rows interlock_input_low, interlock_input_high and interlock_recovery, and
+a receive enabled 50 ns before the pulse ends by early_receive_input.
+
+With vdd absent and vdd5 up, a pull-down in the vdd5 domain holds gate5 low, and with vdd5 absent receive
+is held off with the clamp on, so the switch stays open with either supply absent. An 8 V pulse then moves
+lna_in by less than 60 mV and drives only microamperes into the absent rail (rows supply_loss_input_low,
+supply_loss_input_high and supply_loss_current).
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+While stby is high the switch is off and the clamp holds lna_in at vin_ref, whatever rx_en does. The bias
+generator sinks iref to vss (the pin then sits near 10 mV), holds vbp at vdd and vcas at vss, and so turns
+off the amplifier, the trim DAC and its own loop. vin_ref, out_ref and out fall to vss through their
+resistors. The comparator draws nothing while cmp_clk is low. The trim code is kept, because trim_sar
+stays powered. The nodes sit as follows in standby (standby bench at tt, 3 us into standby, on a scratch
+copy that saved every node).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - node
+     - level in standby
+   * - vbp, vbp_dac
+     - vdd, through a switch in biasgen
+   * - vcas, the bias amplifier's tail
+     - vss, through switches in biasgen
+   * - iref
+     - about 10 mV, sunk to vss through a switch
+   * - vin_ref, out_ref, out, inn, trim_a, trim_b
+     - vss, through their resistors
+   * - lna_in
+     - vin_ref, through the clamp
+   * - pad
+     - not driven by the channel, as in transmit (about -66 mV in the bench)
+   * - gate5
+     - vss; the clamp's gate at vdd
+   * - diode-connected nodes of the mirrors
+     - within a threshold of their rail, through the diode
+   * - the core's tail and the second stage's cascode node
+     - set only by leakage between off devices: about 0.55 V, and -0.11 to +0.02 V over the corners
+
+The last two nodes are held by no driven device, and they are an open item.
+
+stby may fall at the start of transmit, with rx_en low, at least 300 ns before the pulse. Receive then
+follows 100 to 300 ns after the pulse as usual, and the recovery and echo figures after a wake are rows of
+their own in the table (wake_recovery, wake_echo_typical, wake_echo, wake_input_low, wake_input_high). The
+bias settles within 0.9 us of stby falling (startup.bias_settle_us, powered up in standby). The channel may
+also be powered up in standby, and receive must then not be entered sooner than 2 us after the supplies
+and iref are up, nor sooner than 500 ns after stby falls (row startup_standby).
+
+In standby the channel draws 2.76 uW from vdd and vdd5 at tt and 6.33 uW at worst (ff_hot), and awake it
+draws 2.04 mW at tt (standby and channel benches in the CI run on a clean clone of commit 392cd16; the
+standby figure leaves out iref, which the bias generator sinks to vss with the pin at 7.7 to 14.2 mV, so the
+chip's reference must be gated as well to save it). A channel awake for 40 us of every 200 us (a 5 kHz pulse
+rate) and in standby for the rest then averages 0.2 x 2.04 mW + 0.8 x 2.76 uW = 0.41 mW at tt, a figure
+computed from those two measurements and not simulated as a whole, so a thousand channels need 0.41 W
+instead of 2.04 W.
 
 Trim
 ~~~~
@@ -194,17 +265,29 @@ Trim
 The offset is trimmed once, at production test, with the following sequence.
 
 1. rx_en is held low, so lna_in is clamped to vin_ref and the input is quiet.
-2. trim_sar is reset (rst_n low), which sets the code to 16 (10000), and start is raised. It runs from a
-   10 MHz clock. start has no synchroniser, so it must be driven from that clock's domain, and it must
-   never be left unknown while rst_n is high.
+2. trim_sar is reset (rst_n low), which sets the code to 16 (10000) with trimh low, and start is raised.
+   It runs from a 10 MHz clock. start and load have no synchroniser, so they must be driven from that
+   clock's domain, and they must never be left unknown while rst_n is high.
 3. For each bit from trim4 down, trim_sar sets the trial bit, waits eight clock cycles for the amplifier
    and the DAC to settle, and pulses cmp_clk for one cycle.
 4. cmp_out is sampled one clock edge after cmp_clk falls, so the comparator's latch must hold its
    decision through the precharge. The bit is cleared when out is above out_ref and kept otherwise.
-5. After the fifth bit done rises and the code is held. Each bit takes ten clock cycles, so the search
-   takes about 5 us.
-6. The code stays on trim4 to trim0 through every later receive, until trim_sar is reset or started
+5. After the fifth bit trimh and done rise together and the code is held. The search leaves out up to one
+   step below out_ref, and trimh moves the DAC's half unit to trim_a, half a step up, so the residual lies
+   within half a step (0.37 to 0.55 mV at the input) each way. Each bit takes ten clock cycles, so the
+   search takes about 5 us.
+6. trim4 to trim0 and trimh are read once done is high and stored in the chip's own storage.
+
+At every power-up the stored code is loaded, with no search:
+
+1. The supplies and iref are brought up with rx_en low.
+2. rst_n is released between clock edges, with start and load low.
+3. The stored code is presented on load_code[4:0] and load_half, and load is held high over at least one
+   rising clock edge. trim4 to trim0 and trimh take the code at that edge, and done rises.
+4. load is lowered. The code is held through every later receive, until trim_sar is reset or started
    again.
+
+A load is ignored while a search runs, and start wins when start and load are high together.
 
 The offset is measured as out less out_ref over the closed-loop DC gain. The trim bench checks the
 search in the ngspice transient with trim_sar co-simulated through d_cosim, then re-measures the found
@@ -266,8 +349,9 @@ Layout
    cross-coupled quad, the tail in two rows, the loads, the second stage and its mirror, and the Miller
    capacitor.
 
-lna_core is 5660 um2. In the CI run on a clean clone of commit 380bd02 it has no error in the kit's KLayout
-deck or Magic's DRC, matches its schematic in LVS, and carries 536 fF of extracted wiring capacitance. Every
+lna_core is 5800.7 um2. In the CI run on a clean clone of commit 392cd16 it has no error in the kit's KLayout
+deck or Magic's DRC, matches its schematic in LVS, and carries 546 fF of extracted wiring capacitance. Its
+second stage is drawn as MNO, MND, MNO about the diode, and each mirror row has its diode in the middle. Every
 figure of the channel above is simulated on that extraction. The other analog blocks are not drawn yet and
 are simulated from their schematics with estimated wire loads.
 
@@ -282,7 +366,9 @@ bilinear transforms warped to be exact at 3.5 MHz. White input noise is drawn fr
 offset is added at the amplifier input, and out is limited to its output range. The twelve parameters
 (open-loop gain, the two poles, feedback ratio, on-resistance, input capacitance, noise density, offset,
 vin_ref, out_ref and the two output limits) are read at time zero from the file named by +parameters, and
-a missing, unknown or out-of-range parameter stops the simulation.
+a missing, unknown or out-of-range parameter stops the simulation. The model describes the channel awake
+and trimmed. Standby, the wake from it, the start-up of the bias and the protection of the input in
+transmit are outside its scope, and are judged on transistors by their own benches.
 
 model/model_bench.sv drives the model with a tone, a ramp, a repeated echo shape or its own noise alone
 (+mode) and records pad, out and the input noise. The row model_gain holds the model to the transistors on
@@ -304,14 +390,14 @@ length, and the worst of the ten is printed.
      - ff_hot
      - ff_cold
    * - echo SNR (dB)
-     - 45.9
-     - 46.8
-     - 44.9
-     - 45.0
-     - 46.2
+     - 45.4
+     - 46.4
+     - 44.5
+     - 44.5
+     - 45.8
 
 These figures come from the model, with parameters from the extracted lna_core and the other blocks'
-schematics, in the CI run on a clean clone of commit 380bd02. The longer records (linearity over the
+schematics, in the CI run on a clean clone of commit 392cd16. The longer records (linearity over the
 output range and a long noise spectrum, at tt) are in the model records that ``make model-records``
 writes.
 
