@@ -87,12 +87,7 @@ proc crossings::simulate {config arguments folder} {
 
 # spec/table.md of a run: its header, then one list of cells a row
 proc crossings::read_table {path} {
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [measure::read_lines $path "table"]
     set header [table_cells [lindex $lines 0]]
     if {$header ne {Row Limit Worst Unit Where Least Greatest Status}} {
         error "$path has the header '[lindex $lines 0]'"

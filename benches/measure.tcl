@@ -3,6 +3,17 @@
 
 namespace eval measure {}
 
+# the lines of a text file, which must exist
+proc measure::read_lines {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    return $lines
+}
+
 # ngspice in batch mode, its log written as it runs; results are echoed as
 # 'result NAME VALUE'. d_cosim reports a missing or mismatched vvp only as a
 # message and ngspice may then hang or exit 0, so a bad line stops the run
@@ -47,12 +58,7 @@ proc measure::check_line {line} {
 
 # wrdata table with wr_singlescale and wr_vecnames
 proc measure::read_table {path} {
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [measure::read_lines $path "table"]
     if {[llength $lines] < 2} {
         error "table $path has no rows"
     }

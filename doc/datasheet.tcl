@@ -152,12 +152,7 @@ proc datasheet::margin {row value} {
 
 # values.csv of a signoff run: {row {where value ...} ...}; also returns the netlists named
 proc datasheet::values_file {path} {
-    if {![file readable $path]} {
-        error "no values file $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [measure::read_lines $path "values file"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not begin with the header of a values file"
     }
@@ -546,12 +541,7 @@ proc datasheet::write_data {path header rows} {
 # wrdata table of the ac bench: frequency and gain in dB, with or without a
 # line of names
 proc datasheet::read_gain {path} {
-    if {![file readable $path]} {
-        error "no gain table $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [measure::read_lines $path "gain table"]
     if {[llength $lines] > 0 && ![is_number [lindex [lindex $lines 0] 0]]} {
         set lines [lrange $lines 1 end]
     }
