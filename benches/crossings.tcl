@@ -36,7 +36,7 @@ namespace eval crossings {
             low poly (ff_cold_low), and sf and fs at 1.8 V and 27 C with typical poly. vdd5 is 4.5 V (suffix 4v5)
             with slow and sf silicon and 5.5 V (5v5) with fast and fs, and every row whose conditions name vdd5
             (the pulse, early-receive, interlock and wake rows) runs at both ends as in CI. The first run simulates every bench that has a corner, with no mismatch,
-            so each row is judged at its own corners, the five and the twelve crossings, and rows limited to tt
+            so each row is judged at its own corners, the five corners and the six crossings, and rows limited to tt
             stay at tt. The trim bench runs at one crossing of each process and poly (row
             offset_trimmed_crossings), because it trims at 1.8 V and 27 C and re-measures at the supply and
             temperature ends itself. The second run samples the comparator at each crossing. The logic and flow
