@@ -168,8 +168,13 @@ runs). Every binding row is met there. The least margins are interlock_input_hig
 poly), supply_loss_current at 7.88 uA (the same crossing, vdd absent) and the echo at 19.54 dB (ss_hot);
 offset_trimmed_crossings is 0.69 mV at worst.
 
-doc/mismatch.rst still holds the run of `make mismatch` on commit 03671dc, before the half step, the load
-and the swept-offset row; its rerun on commit 392cd16 had not finished when this was written.
+`make mismatch` on the same commit (doc/mismatch.rst, exit status 0 for every run) ran the trim bench with
+50 samples at tt, 20 at ss_cold and 10 each at ff_hot and ff_cold, and the comparator with 100 samples at
+tt. The trimmed offset is at most 0.98 mV at tt, 1.18 mV at ss_cold, 0.84 mV at ff_hot and 0.69 mV at
+ff_cold, the offset before trim spans -6.2 to 3.7 mV, the trim DAC reaches at least 11.6 mV each way from
+code 16 (ff_cold), and the comparator's offset has a sigma of 1.20 mV. With an input offset injected at the
+pad and swept from 0 to 1.05 mV in steps of 0.15 mV (row offset_trimmed_swept, no mismatch), the trimmed
+offset is at most 0.82 mV at tt, 0.93 mV at ss_cold, 0.74 mV at ff_hot and 0.60 mV at ff_cold.
 
 ## Use
 
