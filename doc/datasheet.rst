@@ -191,12 +191,13 @@ it, so the amplifier input is never left floating. The pad may then swing from 0
 
 rx_en rises 100 to 300 ns after the pulse ends. gate5 rises first, so the pad, left near 0 V by the pulser,
 is pulled to vin_ref through the switch and the clamp together, and the clamp opens about 560 ns after
-rx_en rises. gate5 is driven to vlim through all of receive 2.27 V at tt and 2.13 to 2.34 V over the corners, gatehold bench in the CI run on a clean clone of
+rx_en rises (a scratch deck of gatedrv and trsw on their schematics, tt, outside the project). gate5 is driven to vlim through all of receive 2.27 V at tt and 2.13 to 2.34 V over the corners, gatehold bench in the CI run on a clean clone of
 commit 392cd16. cmp_clk must stay low and the trim
 code must stay at its trimmed value during receive.
 
-The channel protects its input whatever rx_en does. Whenever the pad rises above about 0.9 V, a detector in
-the vdd5 domain pulls gate5 down within about a nanosecond, closes the clamp and holds receive off, and the
+The channel protects its input whatever rx_en does. Whenever the pad rises above about 0.9 V (0.86 to 0.99 V
+over the corners, interlock bench run alone, schematic), a detector in the vdd5 domain pulls gate5 down
+within about a nanosecond, closes the clamp and holds receive off, and the
 normal receive entry runs once the pad falls below that level. The pulser must therefore return the pad
 below 0.9 V after each pulse, because the switch stays open while the pad is held above it. A pulse fired
 with rx_en high is covered by the rows interlock_input_low, interlock_input_high and interlock_recovery, and
@@ -204,7 +205,8 @@ a receive enabled 50 ns before the pulse ends by early_receive_input.
 
 With vdd absent and vdd5 up, a pull-down in the vdd5 domain holds gate5 low, and with vdd5 absent receive
 is held off with the clamp on, so the switch stays open with either supply absent. An 8 V pulse then moves
-lna_in by less than 60 mV and drives only microamperes into the absent rail (rows supply_loss_input_low,
+lna_in by less than 60 mV and drives at most 6.2 uA into the absent rail (CI run on a clean clone of
+commit 392cd16) (rows supply_loss_input_low,
 supply_loss_input_high and supply_loss_current).
 
 Standby and wake
@@ -247,7 +249,8 @@ The last two nodes are held by no driven device, and they are an open item.
 stby may fall at the start of transmit, with rx_en low, at least 300 ns before the pulse. Receive then
 follows 100 to 300 ns after the pulse as usual, and the recovery and echo figures after a wake are rows of
 their own in the table (wake_recovery, wake_echo_typical, wake_echo, wake_input_low, wake_input_high). The
-bias settles within 0.9 us of stby falling (startup.bias_settle_us, powered up in standby). The channel may
+bias settles within 0.9 us of stby falling (startup.bias_settle_us, powered up in standby, CI run on a
+clean clone of commit 392cd16, lna_core extracted, the other blocks schematic). The channel may
 also be powered up in standby, and receive must then not be entered sooner than 2 us after the supplies
 and iref are up, nor sooner than 500 ns after stby falls (row startup_standby).
 
