@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a design failure met while building the channel, with its cause and the fix, in the order
 they were met, so a later entry can replace a size that an earlier one gives. Every figure is
-from the schematic. The run behind it is named in parentheses: a bench run alone with ``signoff sim``, the
+from the schematics, with lna_core from its extraction once it was drawn (entries from "Drawing the core"
+on), and none from the model unless it says so. The run behind it is named in parentheses: a bench run alone with ``signoff sim``, the
 CI run (``.ci/run`` on a clean clone), or a scratch deck outside the project, which is described.
 
 
