@@ -90,17 +90,18 @@ logic:
 flow:
 	SIGNOFF_DIR= tclsh flow/trim_sar.tcl
 
-# lna_core drawn on the kit's generators, and its picture for the documents
+# every block drawn on the kit's generators from its script, and the core's picture for the documents
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUT_RUN = lna_core as drawn by make layout from layout/lna_core.tcl of commit $(shell git log -1 --format=%h -- layout/lna_core.tcl)
 
 .PHONY: layout
 
-layout: build/layout/lna_core.mag
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
-build/layout/lna_core.mag build/layout/lna_core.gds &: layout/lna_core.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
-	@test -s build/layout/lna_core.mag && test -s build/layout/lna_core.gds
+build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
+	@test -s build/layout/$*.mag && test -s build/layout/$*.gds
 
 doc/lna_core.png: build/layout/lna_core.gds layout/picture.py
 	GDS=$< PNG=$@ RUN="$(LAYOUT_RUN)" klayout -zz -r layout/picture.py

@@ -17,40 +17,8 @@ set ports {inp inn out vbp vcas trim_a trim_b vdd vss}
 set gap 2.5
 set trunk_pitch 1.2
 
-# start from nothing, because load would read the last run's cell back
-foreach stale [glob -nocomplain build/layout/lna_core.mag build/layout/lna_core_devices/*.mag] {
-    file delete $stale
-}
-file mkdir build/layout/lna_core_devices
-cd build/layout
-load lna_core
-box 0 0 0 0
-
-# drawing helpers, coordinates in um on the 5 nm grid
-proc um {value} { format %.3fum [expr {round($value * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# via1 on a 0.23 um strip: metal1 runs 0.03 um past the cut area along the strip
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+begin lna_core
 
 proc trunk_x {net} {
     global trunks trunk_pitch
@@ -64,111 +32,6 @@ proc track {net y x_left} {
     rect metal2 $x_left [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
     via2 $x $y
     lappend reach($net) $y
-}
-
-# one generated cell for each parameter set
-proc device {type args} {
-    global made
-    set key [concat $type $args]
-    if {![info exists made($key)]} {
-        load lna_core
-        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-        load lna_core
-    }
-    return $made($key)
-}
-
-# half the generator's fixed bounding box, the pitch at which devices abut
-proc half_size {cell} {
-    load $cell
-    lassign [property FIXED_BBOX] left bottom right top
-    load lna_core
-    list [expr {($right - $left) / 400.0}] [expr {($top - $bottom) / 400.0}]
-}
-
-proc half_width {cell} { lindex [half_size $cell] 0 }
-
-proc half_height {cell} { lindex [half_size $cell] 1 }
-
-proc place {cell name x y} {
-    load lna_core
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
-# straps of one mos placed at x y: strips alternate between source_y and drain_y tracks,
-# the gate bar is drawn on the top (side 1) or bottom (side -1) pads
-proc strap {x y w l nf source_y drain_y side gate_via} {
-    set pitch [expr {$l + 0.29}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set strip [expr {$x + ($i - $nf / 2.0) * $pitch}]
-        via1 $strip [expr {$i % 2 ? $drain_y : $source_y}]
-    }
-    set bar_y [expr {$y + $side * ($w / 2.0 + 0.32)}]
-    set first [expr {$x + (0.5 - $nf / 2.0) * $pitch}]
-    set last [expr {$x + ($nf - 0.5 - $nf / 2.0) * $pitch}]
-    set pad [expr {($l - 0.04) / 2.0}]
-    rect metal1 [expr {$first - $pad}] [expr {$bar_y - 0.16}] [expr {$last + $pad}] [expr {$bar_y + 0.16}]
-    if {$gate_via} {
-        for {set j 0} {$j < $nf} {incr j} {
-            via1 [expr {$first + $j * $pitch}] $bar_y
-        }
-    }
-    return $bar_y
-}
-
-# a dummy: every strip on the supply track, the gate bar joined to the first strip
-proc dummy {x y w l supply_y} {
-    set bar_y [strap $x $y $w $l 1 $supply_y $supply_y 1 0]
-    set strip [expr {$x - ($l + 0.29) / 2.0}]
-    rect metal1 [expr {$strip - 0.115}] [expr {$y + $w / 2.0 - 0.3}] $x [expr {$bar_y + 0.16}]
-}
-
-# a row of mos halves between two dummies, right edge at x = 0; devices is a list of
-# {name nf gate_net gate_side source_net drain_net}, nets is a list of {net y_offset}
-# of the row's source and drain tracks, the first being the ring and dummy supply
-proc mos_row {type y w l devices nets} {
-    set dummy_cell [device $type w $w l $l nf 1 guard 1 topc 1 botc 1]
-    # ring metal on 80% of the side only: full sides put the corner contacts of two
-    # vertically abutted rings too close (mcon.2, met1.2)
-    set tie_cell [device $type w $w l $l nf 1 guard 1 topc 1 botc 1 viagl 80]
-    set dummy_half [half_width $dummy_cell]
-    set width [expr {4 * $dummy_half}]
-    foreach entry $devices {
-        lassign $entry name nf
-        set cell($name) [device $type w $w l $l nf $nf guard 1 topc 1 botc 1]
-        set half($name) [half_width $cell($name)]
-        set width [expr {$width + 2 * $half($name)}]
-    }
-    foreach pair $nets { set track_y([lindex $pair 0]) [expr {$y + [lindex $pair 1]}] }
-    set supply [lindex $nets 0 0]
-    set left [expr {-$width}]
-    set first [lindex $devices 0 0]
-
-    set x [expr {$left + $dummy_half}]
-    place $tie_cell X${first}_dummy_left $x $y
-    dummy $x $y $w $l $track_y($supply)
-    via1 $left $track_y($supply)
-    set x [expr {$x + $dummy_half}]
-    foreach entry $devices {
-        lassign $entry name nf gate_net side source_net drain_net
-        set x [expr {$x + $half($name)}]
-        place $cell($name) X$name $x $y
-        set bar_y [strap $x $y $w $l $nf $track_y($source_net) $track_y($drain_net) $side 1]
-        set gate_track($gate_net) $bar_y
-        set x [expr {$x + $half($name)}]
-    }
-    set x [expr {$x + $dummy_half}]
-    place $dummy_cell X${first}_dummy_right $x $y
-    dummy $x $y $w $l $track_y($supply)
-
-    foreach net [array names track_y] { track $net $track_y($net) [expr {$left - 0.3}] }
-    foreach net [array names gate_track] { track $net $gate_track($net) [expr {$left - 0.3}] }
-    return $width
-}
-
-proc row_half_height {type w l} {
-    half_height [device $type w $w l $l nf 1 guard 1 topc 1 botc 1]
 }
 
 set y 0
@@ -327,13 +190,5 @@ foreach net $ports {
     port make [incr index]
 }
 
-select top cell
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} { cellname filepath $cell lna_core_devices }
-}
-writeall force
-gds write lna_core.gds
+finish
 quit -noprompt
