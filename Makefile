@@ -22,10 +22,16 @@ build/%.spice: cells/%.sch
 
 JOBS ?= $(shell nproc)
 
-# the whole sign-off of both configurations, then the unit tests of the measurement code
+# every configuration under signoff/, the drawn blocks first and the channel last, then the
+# unit tests of the measurement code
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
 test: netlists layout
-	signoff run signoff/lna_core.toml -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory unit

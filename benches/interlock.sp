@@ -36,7 +36,8 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(xdut.xchannel.lna_in) v(out)
+* every node, for the device ratings
+save all
 
 * baseline in settled receive, recovery window 1.5 to 2.5 us after the pulse
 * every measure has its own name, so one that finds nothing leaves no value and stops the run
@@ -50,5 +51,6 @@ let above = out_high - baseline
 let below = baseline - out_low
 let recovery_mv = 500 * (above + below + abs(above - below))
 print recovery_mv
+write ratings.raw
 .endc
 .end

@@ -39,7 +39,8 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(xdut.xchannel.lna_in) v(out)
+* every node, for the device ratings
+save all
 
 * pulse and recovery
 * every measure has its own name, so one that finds nothing leaves no value and the lines
@@ -54,11 +55,13 @@ let above = out_high - baseline
 let below = baseline - out_low
 let recovery_mv = 500 * (above + below + abs(above - below))
 print recovery_mv
+write ratings.raw
 
 * receive enabled early
 alterparam early = 1
 reset
 tran 1n 3.5u
 meas tran early_input_max_v max v(xdut.xchannel.lna_in) from=2.7u to=3.5u
+write ratings_early.raw
 .endc
 .end

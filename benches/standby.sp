@@ -34,7 +34,8 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(vdd) v(vdd5) i(vdd) i(vdd5) v(iref) v(xdut.xchannel.lna_in)
+* every node, for the device ratings
+save all
 tran 1n 10.5u
 
 * power from vdd and vdd5 alone, 3 us after each change, with rx_en high and low
@@ -51,5 +52,6 @@ print standby_receive_uw standby_transmit_uw standby_power_uw iref_pin_mv
 * entering and leaving standby in receive
 meas tran input_min_v min v(xdut.xchannel.lna_in) from=0.5u to=10.5u
 meas tran input_max_v max v(xdut.xchannel.lna_in) from=0.5u to=10.5u
+write ratings.raw
 .endc
 .end

@@ -37,7 +37,8 @@ cload out 0 10p
 ccmp cmp_out 0 5f
 
 .control
-save v(xdut.xchannel.lna_in) v(absent) i(vdd) i(vdd5)
+* every node, for the device ratings
+save all
 
 * pulse 1.0 to 1.1 us
 * every measure has its own name, so one that finds nothing stops the run
@@ -53,5 +54,6 @@ meas tran absent_mean avg absent_current from=1u to=1.1u
 let absent_peak_ua = 1e6 * absent_peak
 let absent_mean_ua = 1e6 * absent_mean
 print absent_peak_ua absent_mean_ua
+write ratings.raw
 .endc
 .end

@@ -45,7 +45,8 @@ ccmp cmp_out 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pad) v(out) v(xdut.xchannel.lna_in)
+* every node, for the device ratings
+save all
 
 * wake, pulse, recovery and echo
 * every measure has its own name, so one that finds nothing stops the run
@@ -54,6 +55,7 @@ meas tran input_min_v min v(xdut.xchannel.lna_in) from=0.7u to=3.6u
 meas tran input_max_v max v(xdut.xchannel.lna_in) from=0.7u to=3.6u
 meas tran out_high max v(out) from=2.6u to=3.6u
 meas tran out_low min v(out) from=2.6u to=3.6u
+write ratings.raw
 linearize v(pad) v(out)
 wrdata wake.txt v(pad) v(out)
 
@@ -66,5 +68,6 @@ let above = tran1.out_high - baseline
 let below = baseline - tran1.out_low
 let recovery_mv = 500 * (above + below + abs(above - below))
 print baseline recovery_mv
+write ratings_settled.raw
 .endc
 .end
