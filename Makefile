@@ -36,7 +36,7 @@ test: netlists layout
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory unit
 
-UNIT_TESTS := tests/measure.test tests/trim.test tests/crossings.test tests/logic.test tests/flow.test tests/datasheet.test tests/model.test
+UNIT_TESTS := tests/measure.test tests/ratings.test tests/trim.test tests/crossings.test tests/logic.test tests/flow.test tests/datasheet.test tests/model.test
 
 # each file prints 'NAME: N passed, N failed' and exits 1 on a failure
 unit:

@@ -104,7 +104,7 @@ proc ratings::expand {circuits words prefix map devices_name} {
     set nodes {}
     set model {}
     foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {
+        if {[string first = $word] >= 0 || $word eq "params:"} {
             break
         }
         lappend nodes $word
@@ -117,6 +117,9 @@ proc ratings::expand {circuits words prefix map devices_name} {
         lappend mapped [node_name $node $prefix $map]
     }
     set kind [kind $model]
+    if {$kind eq {} && [regexp {^sky130_fd_pr__.*fet} $model]} {
+        error "$path: no rating for $model"
+    }
     if {$kind ne {}} {
         if {[llength $mapped] != 4} {
             error "$path: [llength $mapped] nodes on a $model"
@@ -356,6 +359,7 @@ if {[info script] eq $::argv0} {
         exit 2
     }
     lassign $argv folder instance
+    set instance [string tolower $instance]
     set raws {}
     foreach raw [lrange $argv 2 end] {
         lappend raws [file join $folder $raw]
