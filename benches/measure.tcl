@@ -3,6 +3,8 @@
 
 namespace eval measure {}
 
+source [file join [file dirname [file normalize [info script]]] ratings.tcl]
+
 # the lines of a text file, which must exist
 proc measure::read_lines {path what} {
     if {![file readable $path]} {
@@ -231,12 +233,47 @@ proc measure::psrr {path} {
     figure psrr_db [lindex [worst_low $rejection] 1]
 }
 
+# the switch's own output noise at each point of a noise plot written as a raw file: the sum of the
+# terms of every g5v0d10v5 device in trsw, one on the schematic and one a finger once drawn
+proc measure::switch_terms {path} {
+    lassign [ratings::read_raw $path] names body points
+    set columns {}
+    set index 0
+    foreach name $names {
+        if {[string match {onoise.m.xdut.xchannel.xsw.*.msky130_fd_pr__nfet_g5v0d10v5} $name]} {
+            lappend columns $index
+        }
+        incr index
+    }
+    if {[llength $columns] == 0} {
+        error "noise record $path holds no term of the switch"
+    }
+    set sums {}
+    for {set point 0} {$point < $points} {incr point} {
+        binary scan $body @[expr {8 * [llength $names] * $point}]q[llength $names] row
+        set sum 0.0
+        foreach column $columns {
+            set sum [expr {$sum + [lindex $row $column]}]
+        }
+        lappend sums $sum
+    }
+    return $sums
+}
+
+proc measure::switch_noise {path point} {
+    set sums [switch_terms $path]
+    if {$point >= [llength $sums]} {
+        error "noise record $path has no point $point"
+    }
+    return [lindex $sums $point]
+}
+
 # the kit gives an on nfet_g5v0d10v5 negative thermal noise, so its own term is
 # replaced by 4kT times its measured on-resistance wherever that is larger
-proc measure::noise {path temperature} {
+proc measure::noise {path source_raw element_raw temperature} {
     set table [read_table $path]
     set total [lindex [column $table total] 0]
-    set switch [lindex [column $table switch] 0]
+    set switch [switch_noise $source_raw 1]
     set gain [lindex [column $table gain] 0]
     set resistance [lindex [column $table ron] 0]
     if {$total <= 0 || $gain <= 0 || $resistance <= 0} {
@@ -252,7 +289,7 @@ proc measure::noise {path temperature} {
 
     # the same channel with the element at the pad in place of the source
     set element_total [lindex [column $table element_total] 0]
-    set element_switch [lindex [column $table element_switch] 0]
+    set element_switch [switch_noise $element_raw 1]
     if {$element_total <= 0} {
         error "noise table $path holds an element total that is not positive"
     }

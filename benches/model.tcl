@@ -556,7 +556,7 @@ proc model::main {} {
     dict set parameters ron_ohm $ron
     dict set parameters cin_f [input_capacitance [result $channel input_real] [result $channel input_imag] \
         $ron $frequency]
-    dict set parameters noise_v_rthz [input_noise [result $channel noise_total] [result $channel noise_switch] \
+    dict set parameters noise_v_rthz [input_noise [result $channel noise_total] [measure::switch_noise [file join $directory model_noise.raw] 1] \
         [result $channel noise_gain] $ron $temperature]
     set a0 [dict get $parameters a0]
     set low_gain [expr {$a0 / (1 + $a0 * $beta)}]

@@ -36,11 +36,12 @@ set wr_vecnames
 
 * noise first, because a save list leaves .noise nothing to store
 noise v(out) vsource lin 3 3.49meg 3.51meg 1
+setplot noise1
+* the switch's own terms are read from the plot, whatever its devices are named
+write model_noise.raw
 let noise_total = noise1.onoise_spectrum[1]
-let noise_switch = noise1.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 let noise_gain = sqrt(noise1.onoise_spectrum[1] / noise1.inoise_spectrum[1])
 echo "result noise_total $&noise_total"
-echo "result noise_switch $&noise_switch"
 echo "result noise_gain $&noise_gain"
 
 * operating point

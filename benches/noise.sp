@@ -48,13 +48,16 @@ noise v(out) vsource lin 3 3.49meg 3.51meg 1
 * capacitance almost none of it, so the source current is the current through
 * the switch into lna_in; at 3.5 MHz the pad takes about half, and gate5, held
 * only by its keeper, moves with the signal and couples through the gate
+* the switch's own terms are read from the noise plots, whatever its devices are named
+setplot noise1
+write noise_element.raw
+setplot noise3
+write noise_source.raw
 ac lin 1 1k 1k
 let total = noise3.onoise_spectrum[1]
-let switch = noise3.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
 let gain = sqrt(noise3.onoise_spectrum[1] / noise3.inoise_spectrum[1])
 let ron = real((v(pad) - v(xdut.xchannel.lna_in)) / ((v(source) - v(coupled)) / 200))
 let element_total = noise1.onoise_spectrum[1]
-let element_switch = noise1.onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5[1]
-wrdata noise.txt total switch gain ron element_total element_switch
+wrdata noise.txt total gain ron element_total
 .endc
 .end

@@ -32,10 +32,11 @@ set wr_vecnames
 
 noise v(out) vsource dec 10 100k 100meg 1
 setplot noise1
+* the switch's own terms are read from the plot, whatever its devices are named
+write noise_density.raw
 let total = onoise_spectrum
-let switch = onoise.m.xdut.xchannel.xsw.xms.msky130_fd_pr__nfet_g5v0d10v5
 let gain = sqrt(onoise_spectrum / inoise_spectrum)
-wrdata noise_density.txt total switch gain
+wrdata noise_total.txt total gain
 
 * switch on-resistance at 1 kHz, as in the noise bench
 ac lin 1 1k 1k

@@ -255,9 +255,10 @@ proc ratings::extremes {raw pairs} {
 }
 
 # the checks of a device as {figure terminal terminal sense}: sense both takes either sign,
-# high the first terminal above the second only. A g5v0d10v5 gate below its extended drain
-# stands across the drift region, which the drain-to-source rating covers; a gate above it
-# reaches the channel, as in a device whose drain is its lower terminal
+# high the first terminal above the second only. The g5v0d10v5 devices are drawn alike on both
+# sides, and the extraction names either side the drain: a gate below an nfet's source or drain
+# (above a pfet's) stands across that side's drift region, which the drain-to-source rating
+# covers, while a gate above either (below, for a pfet) stands across the channel
 proc ratings::checks {device} {
     lassign $device path kind
     if {$kind eq "thin"} {
@@ -267,12 +268,15 @@ proc ratings::checks {device} {
         }
         return $list
     }
-    set type [expr {[string match *pfet* [lindex $device 6]] ? "p" : "n"}]
-    set drain_pair [expr {$type eq "n" ? {gate drain} : {drain gate}}]
+    if {[string match *pfet* [lindex $device 6]]} {
+        set channel {{source gate} {drain gate}}
+    } else {
+        set channel {{gate source} {gate drain}}
+    }
     return [list \
-        [list rating_thick_gate_v gate source both] \
+        [list rating_thick_gate_v {*}[lindex $channel 0] high] \
+        [list rating_thick_gate_v {*}[lindex $channel 1] high] \
         [list rating_thick_gate_v gate body both] \
-        [list rating_thick_gate_v {*}$drain_pair high] \
         [list rating_thick_drain_v drain source both]]
 }
 

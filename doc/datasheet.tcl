@@ -735,6 +735,14 @@ proc datasheet::plots_main {trim_path run} {
     signoff_sim [plot_config] noise_density tt $folder
     set run_folder [file join $folder spec noise_density tt]
     set resistance [log_value [file join $run_folder run.log] switch_ron_ohm]
+    set totals [measure::read_table [file join $run_folder noise_total.txt]]
+    set table [open [file join $run_folder noise_density.txt] w]
+    puts $table "frequency total switch gain"
+    foreach frequency [measure::column $totals frequency] total [measure::column $totals total] \
+            gain [measure::column $totals gain] switch [measure::switch_terms [file join $run_folder noise_density.raw]] {
+        puts $table "$frequency $total $switch $gain"
+    }
+    close $table
     set path [file join $data noise_tt.dat]
     write_data $path "frequency input_nv, noise_density bench, tt" \
         [noise_density [file join $run_folder noise_density.txt] $resistance [temperature tt]]

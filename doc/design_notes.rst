@@ -446,3 +446,65 @@ Supply-loss bench and the corner's vdd
 The supply-loss deck set its sources from vdd and vdd5 inside expressions only, and signoff refused its
 three rows because the deck never used {vdd} as such. The deck now reads the corner's supplies into
 parameters of its own (corner_vdd, corner_vdd5) and sets the absent rail from those.
+
+Device ratings on the transient benches
+---------------------------------------
+
+With every node saved and each device's terminals held to its rating, the pulse bench at ff_cold with vdd5 at
+5.5 V found 1.8 V devices at up to 2.356 V and a g5v0d10v5 gate at 5.996 V on every pulse (pulse bench run
+alone with ``signoff sim``, gate driver and switch on their schematics). The measurement reads the devices
+from the run's own deck and cells, so an extracted block is checked as drawn. Its first version took the
+``params:`` word of a subcircuit call as the model's name and skipped every device below that call, and
+passed over kit transistors it has no rating for; both now stop the measurement (tests/ratings.test, cases
+instance-params-keyword and unknown-mos-model).
+
+Resistor heads in the feedback network
+--------------------------------------
+
+lna_feedback first failed LVS with three resistors against two and two unmatched nets at the ends of the
+Rf halves. A via1 drawn over the middle of a generated resistor head did not connect to the head in the
+extraction. The vias now sit at the heads' upper edge, off the head contacts, and the cell matches
+(lna_feedback configuration, ``signoff run``).
+
+Resistor area
+-------------
+
+At the generator's 0.83 um pitch, each cell in its own generated ring, lna_feedback and lna_bias took 826.9
+and 1,726.5 um2, 2,553 um2 against the 2,500 um2 that the two may take. Contacts on one side only gained
+nothing, and the generator's meander (1,653 um2) extracts as one bent body, which LVS cannot compare unit
+by unit. The Rb units now stand at 0.7 um inside a ring that the script draws, 1,485.2 um2 (lna_bias
+configuration, ``signoff run``).
+
+Dummy strips of the clamp
+-------------------------
+
+trsw first failed LVS on a net with two unmatched nfet_01v8 source and drain terminals: the two strips of
+the clamp's dummy MD were not joined. A metal1 bar under the diffusion now joins them, and the cell matches
+(trsw configuration, ``signoff run``).
+
+Trim DAC reach bench
+--------------------
+
+With vbp held 0.674 V below vdd, the DAC's reach ran from 7.55 uA at ss_cold to 74.0 uA at ff_hot and the row
+failed at ss_cold: a fixed gate voltage moves the unit current tenfold over the corners, while biasgen in the
+channel sets the unit current. vbp now comes from a diode-connected unit fed the typical unit current
+(0.937 uA) through 10 kOhm, and the reach is 27.9 to 28.5 uA against 21.5 uA, the specification's 10 mV at
+0.465 mV/uA (trimdac configuration, ``signoff run``).
+
+Comparator tail pitch and area
+------------------------------
+
+At L = 0.15 and 8 fingers the generator staggers the gate pads and sets the fingers 0.48 um apart, not
+l + 0.29, so the straps' via1s missed the strips and Magic reported 10 met1.2 errors; the script now takes
+the generator's pitch. The first cut was 538.7 um2 against 500, because every channel kept 0.45 um clear of
+the rings; a metal2 track needs clearance only from other nets' metal1, so the channels now run up to the
+strip ends and gate pads, and the comparator is 438.1 um2 (comparator configuration, ``signoff run``).
+
+Comparator offset as drawn
+--------------------------
+
+Bisection on the extracted comparator at tt with no mismatch gave an offset of -0.73 mV, against 0.001 mV on
+the schematic. The tail's clock loop at one end and unequal risers coupled clk 0.81 fF onto op against
+0.43 fF onto on, and the tail 4.0 fF onto dp against 3.6 fF onto dn. The tail now has loops at both ends
+with clk taken from its centre, the two latch halves have mirrored risers and tracks, and the pair's tracks
+run dp, tail, dn: -0.07 mV (a scratch bisection deck on signoff's extracted netlist, tt).

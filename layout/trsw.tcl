@@ -9,7 +9,8 @@ set protection {w 1 l 0.5}
 
 # thin-oxide devices stand this far from the switch's ring, clear of its thick-oxide area
 set oxide_gap 1.6
-set trunks {lna_in clamp_b clamp vin_ref vdd vss}
+# lna_in on the far side from clamp and clamp_b, whose edges would otherwise couple into it
+set trunks {clamp_b clamp vdd vss vin_ref lna_in}
 set ports {pad lna_in vin_ref gate5 clamp vdd vss}
 set trunk_pitch 1.2
 
@@ -45,10 +46,11 @@ dict with switch {
         if {$i % 2} {
             via1 $x $source_y
         } else {
-            # a via column along the whole strip and a wide metal2 finger up to the pad bus
+            # a via column along the whole strip and a metal2 finger up to the pad bus, no wider than the
+            # column, because a wide one couples the pulse into lna_in's strips beside it
             rect metal1 [expr {$x - 0.13}] [expr {$pad_low - 0.03}] [expr {$x + 0.13}] [expr {$pad_high + 0.03}]
             rect via1 [expr {$x - 0.13}] $pad_low [expr {$x + 0.13}] $pad_high
-            rect metal2 [expr {$x - 0.4}] [expr {$pad_low - 0.03}] [expr {$x + 0.4}] $bus_high
+            rect metal2 [expr {$x - 0.16}] [expr {$pad_low - 0.03}] [expr {$x + 0.16}] $bus_high
         }
     }
     rect metal2 [expr {-$switch_half_width}] $bus_low $switch_half_width $bus_high

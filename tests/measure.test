@@ -114,37 +114,81 @@ test worst-low-order {the smallest value wins in both orders} -body {
     list [measure::worst_low {a 3 b 1}] [measure::worst_low {b 1 a 3}] [measure::worst_low {a -2 b 1}]
 } -result {{b 1} {b 1} {a -2}}
 
+# a noise plot as ngspice writes it: three points, the middle one at 3.5 MHz, with the switch in two
+# fingers whose terms add, and a term of another device that must be left out
+proc write_noise_raw {name fingers} {
+    set path [file join $::scratch $name]
+    set names {frequency onoise_spectrum onoise.m.xdut.xchannel.xsw.x1.msky130_fd_pr__nfet_g5v0d10v5
+        onoise.m.xdut.xchannel.xsw.x5.msky130_fd_pr__nfet_g5v0d10v5 onoise.m.xdut.xchannel.xsw.x3.msky130_fd_pr__nfet_01v8
+        onoise.m.xdut.xchannel.xamp.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5}
+    set header [list "Title: noise" "Date: today" "Plotname: Noise Spectral Density Curves" "Flags: real" \
+        "No. Variables: [llength $names]" "No. Points: 3" "Variables:"]
+    set index 0
+    foreach variable $names {
+        lappend header "\t$index\t$variable\tnoise"
+        incr index
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel "[join $header \n]\nBinary:\n"
+    foreach frequency {3.49e6 3.5e6 3.51e6} {
+        lassign $fingers first second
+        puts -nonewline $channel [binary format q* [list $frequency 1.0 $first $second 5e-15 7e-15]]
+    }
+    close $channel
+    return $path
+}
+
 test noise-negative-switch {a negative switch term is replaced by the thermal noise of its on-resistance} -body {
     set path [file join $scratch noise.txt]
     set channel [open $path w]
-    puts $channel " frequency total switch gain ron element_total element_switch"
+    puts $channel " frequency total gain ron element_total"
     # 8 nV/rtHz at the input with a gain of 10, switch term -1e-17 V2/Hz at out; 12 nV/rtHz with the element
-    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] -1e-17 10 50 [expr {(12e-9 * 10) ** 2}] -1e-17"
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] 10 50 [expr {(12e-9 * 10) ** 2}]"
     close $channel
-    set found [figures [list noise $path 27]]
+    set source [write_noise_raw noise_source.raw {-0.4e-17 -0.6e-17}]
+    set element [write_noise_raw noise_element.raw {-0.5e-17 -0.5e-17}]
+    set found [figures [list noise $path $source $element 27]]
     set thermal [expr {4 * 1.380649e-23 * 300.15 * 50}]
     set expected [expr {1e9 * sqrt((8e-9) ** 2 + 1e-17 / 100 + $thermal)}]
-    set element [expr {1e9 * sqrt((12e-9) ** 2 + 1e-17 / 100 + $thermal)}]
+    set with_element [expr {1e9 * sqrt((12e-9) ** 2 + 1e-17 / 100 + $thermal)}]
     list [near [dict get $found input_nv] $expected 0.01] [near [dict get $found switch_nv] [expr {1e9 * sqrt($thermal)}] 0.01] \
-        [near [dict get $found element_nv] $element 0.01]
-} -result {1 1 1}
+        [near [dict get $found element_nv] $with_element 0.01] [near [dict get $found switch_model_nv2] -0.1 1e-4]
+} -result {1 1 1 1}
 
-test noise-positive-switch {a positive switch term above the thermal estimate is kept} -body {
+test noise-positive-switch {a positive switch term above the thermal estimate is kept, both fingers counted} -body {
     set path [file join $scratch noise2.txt]
     set channel [open $path w]
-    puts $channel " frequency total switch gain ron element_total element_switch"
-    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}] 10 1 [expr {(8e-9 * 10) ** 2}] [expr {(2e-9 * 10) ** 2}]"
+    puts $channel " frequency total gain ron element_total"
+    puts $channel " 3.5e6 [expr {(8e-9 * 10) ** 2}] 10 1 [expr {(8e-9 * 10) ** 2}]"
     close $channel
-    near [dict get [figures [list noise $path 27]] input_nv] 8 0.01
-} -result 1
+    set source [write_noise_raw noise2_source.raw [list [expr {(2e-9 * 10) ** 2 / 2}] [expr {(2e-9 * 10) ** 2 / 2}]]]
+    set element [write_noise_raw noise2_element.raw {1e-18 1e-18}]
+    set found [figures [list noise $path $source $element 27]]
+    list [near [dict get $found input_nv] 8 0.01] [near [dict get $found switch_nv] 2 0.01]
+} -result {1 1}
 
 test noise-no-element {a noise table without the element run fails} -body {
     set path [file join $scratch noise3.txt]
     set channel [open $path w]
-    puts $channel " frequency total switch gain ron"
-    puts $channel " 3.5e6 6.4e-15 1e-17 10 50"
+    puts $channel " frequency total gain ron"
+    puts $channel " 3.5e6 6.4e-15 10 50"
     close $channel
-    string match failed* [figures [list noise $path 27]]
+    set source [write_noise_raw noise3_source.raw {1e-17 1e-17}]
+    string match failed* [figures [list noise $path $source $source 27]]
+} -result 1
+
+test noise-no-switch {a noise record without a term of the switch fails} -body {
+    set path [file join $scratch noise4.raw]
+    set channel [open $path wb]
+    puts -nonewline $channel "Title: noise\nPlotname: Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tnoise\nBinary:\n"
+    puts -nonewline $channel [binary format q* {1 1 2 1 3 1}]
+    close $channel
+    list [catch {measure::switch_noise $path 1} message] $message
+} -match glob -result {1 *no term of the switch*}
+
+test noise-missing-record {a missing noise record fails} -body {
+    set path [file join $scratch noise2.txt]
+    string match failed* [figures [list noise $path [file join $scratch none.raw] [file join $scratch none.raw] 27]]
 } -result 1
 
 # bad input must fail
@@ -162,7 +206,7 @@ test ragged-table {a row with a missing value fails} -body {
 } -match glob -result {failed: *values for*}
 
 test nan-table {ngspice's nan fails} -body {
-    figures [list noise [file join $cases nan.txt] 27]
+    figures [list noise [file join $cases nan.txt] [file join $scratch noise_source.raw] [file join $scratch noise_element.raw] 27]
 } -match glob -result {failed: *no number*}
 
 test window-outside {a window past the end of the record fails} -body {

@@ -133,6 +133,19 @@ test thick-pfet-gate-over-drain {a 5 V pfet gate 8 V above its drain counts for 
         [dict get $found rating_thick_drain_v_at]
 } -result {1 1 {xthick_p.xm1, source-drain, 1 us}}
 
+test thick-nfet-source-over-gate {a 5 V nfet whose source side is 8 V above its gate counts for the drain only, because the extraction may name either side the source} -body {
+    write_raw [file join $deck thick_n_source.raw] {drain gate source well} {{0 0 0 0 0} {1e-6 0 0 8 0} {2e-6 0 0 0 0}}
+    set found [ratings $deck xthick_n_well thick_n_source.raw]
+    list [near [dict get $found rating_thick_gate_v] 0 1e-9] [near [dict get $found rating_thick_drain_v] 8 1e-3] \
+        [dict get $found rating_thick_drain_v_at]
+} -result {1 1 {xthick_n_well.xm1, source-drain, 1 us}}
+
+test thick-nfet-gate-over-source {a 5 V nfet gate 5.6 V above its source counts for the gate} -body {
+    write_raw [file join $deck thick_n_over_source.raw] {drain gate source} {{0 3 0 0} {1e-6 3 5.6 0} {2e-6 3 0 0}}
+    set found [ratings $deck xthick_n thick_n_over_source.raw]
+    list [near [dict get $found rating_thick_gate_v] 5.6 1e-3] [dict get $found rating_thick_gate_v_at]
+} -result {1 {xthick_n.xm1, gate-source, 1 us}}
+
 test thick-pfet-gate-under-well {a 5 V pfet gate 5.6 V below its well counts for the gate} -body {
     write_raw [file join $deck thick_well.raw] {drain gate source well} {{0 0 0 0 0} {1e-6 0 0 0 5.6} {2e-6 0 0 0 0}}
     set found [ratings $deck xthick_well thick_well.raw]

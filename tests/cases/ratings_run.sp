@@ -8,6 +8,7 @@ xthin_four drain gate source well thin_n
 xthick_n drain gate source source thick_n
 xthick_p drain gate source source thick_p
 xthick_well drain gate source well thick_p
+xthick_n_well drain gate source well thick_n
 
 xup low high pair_up
 xdown low high pair_down
