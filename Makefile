@@ -75,7 +75,7 @@ DATASHEET_TRIM ?= $(DATASHEET_VALUES)
 DATASHEET_RUN ?=
 
 .PHONY: datasheet
-datasheet: netlists doc/lna_core.png
+datasheet: netlists doc/layout.png
 	tclsh doc/datasheet.tcl table $(DATASHEET_VALUES) "$(DATASHEET_RUN)"
 	tclsh doc/datasheet.tcl plots $(DATASHEET_TRIM) "$(if $(filter $(DATASHEET_VALUES),$(DATASHEET_TRIM)),$(DATASHEET_RUN))"
 
@@ -99,7 +99,7 @@ flow:
 # every block drawn on the kit's generators from its script, and the core's picture for the documents
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
-LAYOUT_RUN = lna_core as drawn by make layout from layout/lna_core.tcl of commit $(shell git log -1 --format=%h -- layout/lna_core.tcl)
+LAYOUT_RUN = the blocks as drawn by make layout from layout/ of commit $(shell git log -1 --format=%h -- layout)
 
 .PHONY: layout
 
@@ -109,5 +109,8 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
 	@test -s build/layout/$*.mag && test -s build/layout/$*.gds
 
-doc/lna_core.png: build/layout/lna_core.gds layout/picture.py
-	GDS=$< PNG=$@ RUN="$(LAYOUT_RUN)" klayout -zz -r layout/picture.py
+# every drawn block side by side, the core first
+LAYOUT_ORDER := lna_core $(filter-out lna_core,$(LAYOUT_CELLS))
+
+doc/layout.png: $(LAYOUT_CELLS:%=build/layout/%.gds) layout/picture.py
+	GDS="$(LAYOUT_ORDER:%=build/layout/%.gds)" PNG=$@ RUN="$(LAYOUT_RUN)" klayout -zz -r layout/picture.py

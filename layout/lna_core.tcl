@@ -66,8 +66,9 @@ dict with pair {
     set y [expr {$y - $half_row - $gap}]
 }
 
-# loads, bodies in the order RLA1 RLB1 RLB2 RLA2 between dummies
-set cell [device res_high_po_2p85 l $load_l nx 4 dummy 1 viagr 100]
+# loads, bodies in the order RLA1 RLB1 RLB2 RLA2 between two dummy bodies on vss; the
+# generator has no dummy of its own, so the row is drawn six bodies wide
+set cell [device res_high_po_2p85 l $load_l nx 6 viagr 100]
 set half [half_width $cell]
 set y [expr {$y - [half_height $cell]}]
 set x [expr {-$half}]
@@ -83,7 +84,11 @@ track trim_a [expr {$y + $head + 1.0}] [expr {$body(1) - 0.3}]
 via1 $body(2) [expr {$y + $head + 1.6}]
 via1 $body(3) [expr {$y + $head + 1.6}]
 via1 [expr {$x + $half}] [expr {$y + $head + 1.6}]
-track vss [expr {$y + $head + 1.6}] [expr {$body(2) - 0.3}]
+foreach dummy [list [expr {$body(0) - $body_pitch}] [expr {$body(3) + $body_pitch}]] {
+    rect metal1 [expr {$dummy - 0.13}] [expr {$y - $head - 0.3}] [expr {$dummy + 0.13}] [expr {$y + $head + 1.6}]
+    via1 $dummy [expr {$y + $head + 1.6}]
+}
+track vss [expr {$y + $head + 1.6}] [expr {$body(0) - $body_pitch - 0.3}]
 set load_a_y [expr {$y - $head - 1.0}]
 via1 $body(0) $load_a_y
 via1 $body(3) $load_a_y
