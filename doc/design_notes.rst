@@ -508,3 +508,20 @@ the schematic. The tail's clock loop at one end and unequal risers coupled clk 0
 0.43 fF onto on, and the tail 4.0 fF onto dp against 3.6 fF onto dn. The tail now has loops at both ends
 with clk taken from its centre, the two latch halves have mirrored risers and tracks, and the pair's tracks
 run dp, tail, dn: -0.07 mV (a scratch bisection deck on signoff's extracted netlist, tt).
+
+Clamp edges on the drawn switch
+-------------------------------
+
+With trsw drawn, recovery rose from 4.2 to 9.7 mV at ff_hot (pulse bench, every other block as before). The
+metal3 trunks of lna_in and clamp_b ran side by side and coupled 0.82 fF, so clamp_b's rise as the clamp
+opens put about 1.5 fC more into lna_in than the dummy is sized for. lna_in's trunk now stands on the far
+side from clamp and clamp_b (0.14 fF), and recovery is 3.4 mV at ff_hot (pulse bench run alone with
+``signoff sim``).
+
+Load dummies of the core
+------------------------
+
+The core's load row asked the generator for dummy bodies with its ``dummy`` key, which this kit's
+generator ignores, so the four load bodies had no dummies at their ends. The row is now six bodies wide
+with the outer two tied to vss; the core keeps its 5800.7 um2 and its LVS match (lna_core configuration,
+DRC and LVS).
