@@ -26,10 +26,11 @@ JOBS ?= $(shell nproc)
 # unit tests of the measurement code
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
+# the blocks' configurations run four at a time on two cores each, each into its own log
 test: netlists layout
-	@status=0; for config in $(BLOCK_CONFIGS); do \
-	    signoff run $$config -j $(JOBS) || status=1; \
-	done; \
+	@status=0; \
+	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P 4 -I {} sh -c 'signoff run {} -j 2 > build/$$(basename {} .toml).signoff.log 2>&1' || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	exit $$status
 	@echo "open items (signoff/pending):"
