@@ -525,3 +525,33 @@ The core's load row asked the generator for dummy bodies with its ``dummy`` key,
 generator ignores, so the four load bodies had no dummies at their ends. The row is now six bodies wide
 with the outer two tied to vss; the core keeps its 5800.7 um2 and its LVS match (lna_core configuration,
 DRC and LVS).
+
+Bias generator within its area
+------------------------------
+
+biasgen's three MIM decouplers took 13,800 um2 against a budget of 6,000 um2 for the whole block. vbp needs
+no capacitor of its own, because the tail and the trim units already tie it to vdd, and vin_ref now comes
+from a string of 11 res_high_po_1p41 units with a source resistance of 0.87 kOhm, which settles the pad's
+charge within nanoseconds, long before the clamp opens. With out_ref on 4 pF of MIM in place of 9.8 pF,
+the comparator's kickback on out_ref rose from 5.7 to 6.7 mV to 12 to 14 mV, the mean offset went to
+-6 mV and 5 of 20 samples gave no decision at 1 mV (comparator bench, tt, schematic), so out_ref is back
+to about 8 pF: two 30x30 um MIM over the rows and a pfet_01v8 80/8 in accumulation. That pfet first sat in
+inversion with its well on vdd, and carried vdd ripple through vcas into the core: psrr fell from 49.96 to
+43.77 dB at tt and to 39.46 dB at ss_cold. With its well, source and drain on vss it gives 42.28 dB at
+worst (psrr bench). The kit's varactor was tried first and fails Magic's full rules inside its own cell
+(licon.16, varac.5). Four attempts gave 6,116.7, 6,210.1, 6,309.5 and 5,833.5 um2; the last passes with the
+trunk pitch cut to 0.8 um and the nmos mirror at 6 um a finger (biasgen configuration, ``signoff run``).
+
+vcas and vgs at a wake
+----------------------
+
+At a wake pmirror falls while vcas and vgs float, and the gate-drain charge of MP2 and MP1 pulled them to
+-0.27 and -0.18 V, so MP2 saw 2.07 V at tt and MA2 2.16 V at ff_cold (wake bench, device ratings). A 30x30
+um MIM on each node, over the devices, holds vcas at -7 mV at ff_cold and vgs above vss.
+
+Crossing tracks in the bias generator
+-------------------------------------
+
+Two nets' metal2 tracks that meet in biasgen's trunk channel short without any DRC error, and LVS only
+reports merged nets. The layout script prints each such meeting, and the trunk order and a 0.85 um offset
+of the right column were chosen so that none remains.
