@@ -1,4 +1,5 @@
 gate5 held through a long receive
+.include spice/lna.spice
 vdd vdd 0 {vdd}
 vdd5 vdd5 0 {vdd5}
 iiref vdd iref 10u
@@ -7,11 +8,14 @@ vrx rx_drive 0 pwl(0 0 1u 0 1.002u {vdd})
 rrx rx_drive rx_en 100
 rstby stby 0 100
 
-* vin_ref from biasgen as in the channel, with the amplifier's input bias and capacitance on lna_in
+* vin_ref from biasgen as in the channel, with the amplifier on lna_in and the amplifier's tail
+* and the trim DAC on vbp, because the bias loop needs its load to settle
 xbias iref stby vbp vbp vin_ref out_ref vcas vdd 0 biasgen
 cw_vin_ref vin_ref 0 30f
-rbias lna_in vin_ref 2meg
-cinput lna_in 0 1p
+xamp lna_in out out vin_ref vbp vcas trim_a trim_b vdd 0 lna
+xdac trim4 0 0 0 0 0 vbp trim_a trim_b vdd 0 trimdac
+rtrim4 trim4 vdd 100
+cload out 0 10p
 
 xdrv rx_en stby pad gate5 clamp vdd vdd5 0 gatedrv
 xsw pad lna_in vin_ref gate5 clamp vdd 0 trsw
