@@ -555,3 +555,11 @@ Crossing tracks in the bias generator
 Two nets' metal2 tracks that meet in biasgen's trunk channel short without any DRC error, and LVS only
 reports merged nets. The layout script prints each such meeting, and the trunk order and a 0.85 um offset
 of the right column were chosen so that none remains.
+
+Gate-hold bench without the bias load
+-------------------------------------
+
+With biasgen's vbp decoupler gone, the gate-hold bench, which fed biasgen's vin_ref to the switch but
+left vbp unloaded, let the replica loop oscillate between 0.75 and 0.88 V at ss_cold, and its 5 ms record
+ran past half an hour (a 40 us scratch copy of the bench's deck). In the channel vbp carries the amplifier's
+tail and the trim DAC, so the bench now includes both, and vbp holds at 0.801 V.
