@@ -563,3 +563,20 @@ With biasgen's vbp decoupler gone, the gate-hold bench, which fed biasgen's vin_
 left vbp unloaded, let the replica loop oscillate between 0.75 and 0.88 V at ss_cold, and its 5 ms record
 ran past half an hour (a 40 us scratch copy of the bench's deck). In the channel vbp carries the amplifier's
 tail and the trim DAC, so the bench now includes both, and vbp holds at 0.801 V.
+
+Comparator at the slow corner's out_ref
+---------------------------------------
+
+out_ref is only about 0.40 V at ss_cold, where the drawn comparator's nfet_01v8_lvt pair worked in weak
+inversion, with about 0.5 uA a side for some 20 fF on each output: the decision at 1 mV took 87.6 ns
+against 20 ns, and 2 of 20 samples of the channel's comparator bench at ss_cold never decided within the
+100 ns strobe (comparator configuration with the common mode at each corner's out_ref; channel
+configuration, comparator bench). A shorter pair does not help there, because the kit's lvt threshold rises
+as L shrinks in weak inversion (5/0.5 carries 48 nA against 65 nA for 5/1 at 0.40 V, ss, 0 C). The input
+pair is now pfet_01v8_lvt 40/1 with a 1/1 tail and a 1/0.15 latch; on the schematic it decides in 3 to 15 ns
+at every corner. Drawn, it first had 7.5 mV of systematic offset, because clkb's track lay next to op's
+alone in both gate channels (2.27 against 0.69 fF), and then -1.5 mV, because dp's track crossed more of
+the pair's strips than dn's (14.61 against 14.02 fF). The gate channels now take a fixed order with the
+clocks next to the gate pads, and the two row tracks run the same length. As drawn (494.6 um2) it decides
+in 7.2 to 18.8 ns, and the channel's offset sigma is 3.0 mV at ss_cold and tt over 20 samples. Its kickback
+on out_ref is 7.6 to 11.6 mV against 2 to 3.5 mV with the nmos pair (comparator bench).

@@ -1,7 +1,7 @@
 # comparator layout on the kit's device generators
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
-# input pair as one 18-finger device: dummy, AA BB BB AA AA BB BB AA, dummy (A on inp),
+# input pair as one 18-finger pmos device: dummy, AA BB BB AA AA BB BB AA, dummy (A on inp),
 # every drain strip inner and the tail on the outer strips
 set pair {w 5 l 1 nf 18}
 set pair_strips {tail tail dp tail dn tail dn tail dp tail dp tail dn tail dn tail dp tail tail}
@@ -11,35 +11,37 @@ set pair_tracks {dp -1.8 tail 0 dn 1.8}
 
 # device kinds: generator, parameters, strip and pad ends (y from the cell centre)
 set kinds {
-    n05  {nfet_01v8 {w 0.5 l 0.15 nf 1} -0.405 0.37}
-    n1   {nfet_01v8 {w 1 l 0.15 nf 1} -0.655 0.62}
-    n3   {nfet_01v8 {w 1 l 0.3 nf 2} -0.655 0.62}
-    p1   {pfet_01v8 {w 1 l 0.15 nf 1} 0.68 -0.64}
-    p3   {pfet_01v8 {w 1 l 0.3 nf 2} 0.68 -0.64}
+    n05   {nfet_01v8 {w 0.5 l 0.15 nf 1} -0.405 0.37}
+    n1    {nfet_01v8 {w 1 l 0.15 nf 1} -0.655 0.62}
+    n2    {nfet_01v8 {w 1 l 0.3 nf 2} -0.655 0.62}
+    p1    {pfet_01v8 {w 1 l 0.15 nf 1} 0.68 -0.64}
+    p2    {pfet_01v8 {w 1 l 0.3 nf 2} 0.68 -0.64}
+    ptail {pfet_01v8 {w 1 l 2 nf 1} 0.68 -0.64}
 }
 
 # rows left to right as groups of abutted cells: name kind gate strips [ring side]
 set nmos_row {
-    {{MIB0 n05 on {vss on_inv} left} {MID0 n05 on_inv {set_n vss}}}
-    {{MLC0 n1 set_n {out stack0} left} {MLD0 n1 qb {stack0 vss}} {M3 n3 op {dp on dp}}}
-    tail
-    {{M4 n3 on {dn op dn}} {MLD1 n1 out {vss stack1}} {MLC1 n1 reset_n {stack1 qb} right}}
-    {{MID1 n05 op_inv {vss reset_n}} {MIB1 n05 op {op_inv vss} right}}
+    {{MIB1 n05 on {vss reset_n} left}}
+    {{MLC1 n1 reset_n {qb stack1} left} {MLD1 n1 out {stack1 vss}} {M5 n1 op {vss on}}
+     {M7 n1 clkb {on vss}} {M9 n1 clkb {vss dp}}}
+    {{MCKN n2 clk {vss clkb vss} left}}
+    {{M10 n1 clkb {dn vss}} {M8 n1 clkb {vss op}} {M6 n1 on {op vss}}
+     {MLD0 n1 qb {vss stack0}} {MLC0 n1 set_n {stack0 out} right}}
+    {{MIB0 n05 op {set_n vss} right}}
 }
 set pmos_row {
-    {{MIA0 p1 on {vdd on_inv} left} {MIC0 p1 on_inv {set_n vdd}} {MLA0 p1 set_n {vdd out}}
-     {MLB0 p1 qb {out vdd}} {M5 p3 op {vdd on vdd}} {M7 p1 clk {vdd on}} {M9 p1 clk {dp vdd}}
-     {M10 p1 clk {vdd dn}} {M8 p1 clk {op vdd}} {M6 p3 on {vdd op vdd}} {MLB1 p1 out {vdd qb}}
-     {MLA1 p1 reset_n {qb vdd}} {MIC1 p1 op_inv {vdd reset_n}} {MIA1 p1 op {op_inv vdd}}}
+    {{MIA1 p1 on {vdd reset_n} left} {MLA1 p1 reset_n {qb vdd}} {MLB1 p1 out {vdd qb}}
+     {M3 p1 op {dp on}} {MTA ptail clkb {tail vdd}} {MCKP p2 clk {clkb vdd clkb}}
+     {MTB ptail clkb {vdd tail}} {M4 p1 on {op dn}} {MLB0 p1 qb {out vdd}}
+     {MLA0 p1 set_n {vdd out}} {MIA0 p1 op {set_n vdd} right}}
 }
-set tail {w 1 l 0.15 nf 8}
 set group_gap 0.6
 set track_pitch 0.48
 set riser_pitch 0.8
 
 # tracks in each channel: a between the pair and the nmos row, b_low and b_high for the
 # nmos and pmos gates, c above the pmos row
-set capacity {a 4 b_low 5 b_high 5 c 3}
+set capacity {a 5 b_low 6 b_high 6 c 5}
 set ports {inp inn clk out vdd vss}
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -71,20 +73,11 @@ proc kind_cell {kind ring} {
     device $type {*}$parameters guard 1 {*}$gates {*}$extra
 }
 
-proc tail_cell {} {
-    global tail
-    device nfet_01v8 {*}$tail guard 1 topc 1 botc 0 viagb 80
-}
-
 # one row of groups centred on x = 0; nmos strips go down and gates up, pmos the reverse
 proc draw_row {groups y below above} {
     global kinds group_gap
     set width [expr {-$group_gap}]
     foreach group $groups {
-        if {$group eq "tail"} {
-            set width [expr {$width + 2 * [half_width [tail_cell]] + $group_gap}]
-            continue
-        }
         foreach entry $group {
             lassign $entry name kind gate strips ring
             if {$ring eq ""} { set ring none }
@@ -94,11 +87,6 @@ proc draw_row {groups y below above} {
     }
     set x [expr {-$width / 2.0}]
     foreach group $groups {
-        if {$group eq "tail"} {
-            draw_tail $x $y $above $below
-            set x [expr {$x + 2 * [half_width [tail_cell]] + $group_gap}]
-            continue
-        }
         foreach entry $group {
             lassign $entry name kind gate strips ring
             if {$ring eq ""} { set ring none }
@@ -131,36 +119,9 @@ proc draw_row {groups y below above} {
     return $width
 }
 
-# the tail: strips onto two tracks inside the row, both rows of staggered pads looped
-# round both ends, so the clock wiring is symmetric, and carried up from the centre
-proc draw_tail {left y above below} {
-    global tail
-    set cell [tail_cell]
-    lassign [half_size $cell] half half_y
-    set centre [expr {$left + $half}]
-    place $cell XMT $centre $y
-    dict with tail {
-        # staggered pads widen the generator's finger pitch at this length
-        set pitch 0.48
-        for {set j 0} {$j <= $nf} {incr j} {
-            set strip [expr {$centre + ($j - $nf / 2.0) * $pitch}]
-            if {$j % 2} { row_pin tail $strip [expr {$y + 0.25}] } else { row_pin vss $strip [expr {$y - 0.25}] }
-        }
-        set reach [expr {($nf / 2.0) * $pitch + 0.395}]
-        rect metal1 [expr {$centre - $reach - 0.115}] [expr {$y - 0.89}] [expr {$centre + $reach + 0.115}] [expr {$y - 0.66}]
-        rect metal1 [expr {$centre - $reach - 0.115}] [expr {$y + 0.66}] [expr {$centre + $reach + 0.115}] [expr {$y + 0.89}]
-        foreach side {-1 1} {
-            set loop [expr {$centre + $side * $reach}]
-            rect metal1 [expr {$loop - 0.115}] [expr {$y - 0.89}] [expr {$loop + 0.115}] [expr {$y + 0.89}]
-        }
-        channel_pin $above clk $centre [expr {$y + 0.775}]
-        channel_pin $below vss $centre [expr {$y - $half_y}]
-    }
-}
-
 # vertical plan from the capacities; a track needs clearance only from foreign metal1,
 # so channels reach over the rings up to the strip ends and gate pads
-set pair_cell [device nfet_01v8_lvt w [dict get $pair w] l [dict get $pair l] nf [dict get $pair nf] guard 1 topc 1 botc 1 viagl 80]
+set pair_cell [device pfet_01v8_lvt w [dict get $pair w] l [dict get $pair l] nf [dict get $pair nf] guard 1 topc 1 botc 1 viagl 80]
 lassign [half_size $pair_cell] pair_half_x pair_half_y
 proc last_track {where} {
     global base capacity track_pitch
@@ -185,7 +146,7 @@ dict with pair {
         set net [lindex $pair_strips $j]
         row_pin $net [expr {($j - $nf / 2.0) * $pitch}] $track($net)
     }
-    channel_pin a vss [expr {-$pair_half_x}] $y
+    channel_pin a vdd [expr {-$pair_half_x}] $y
     set top_y [expr {$y + $w / 2.0 + 0.32}]
     set bottom_y [expr {$y - $w / 2.0 - 0.32}]
     foreach {groups bar_y net} [list $pair_a $top_y inp $pair_b $bottom_y inn] {
@@ -263,8 +224,23 @@ proc clear {x low high} {
 }
 
 # the two halves of the latch get mirrored risers, so both sides carry equal wire
-set mirrors {on op op on dp dn dn dp on_inv op_inv op_inv on_inv set_n reset_n reset_n set_n out qb qb out stack0 stack1 stack1 stack0}
+set mirrors {on op op on dp dn dn dp set_n reset_n reset_n set_n out qb qb out stack0 stack1 stack1 stack0}
 foreach entry $wanted { set plan([lindex $entry 0]) [lrange $entry 1 3] }
+
+# the tail and clkb swing at the strobe, so they couple into both halves alike: the tail
+# rises on the axis and clkb on a pair of risers either side of it
+lassign $plan(tail) - low high
+lappend risers [list tail 0.0 $low $high]
+set riser_x(tail) 0.0
+lassign $plan(clkb) - low high
+lappend risers [list clkb $riser_pitch $low $high] [list clkb [expr {-$riser_pitch}] $low $high]
+set riser_x(clkb) $riser_pitch
+set twin(clkb) [expr {-$riser_pitch}]
+
+# clk rises well clear of the op riser, which it would otherwise run beside
+lassign $plan(clk) - low high
+lappend risers [list clk 6.5 $low $high]
+set riser_x(clk) 6.5
 foreach entry [lsort -real -decreasing -index 4 $wanted] {
     lassign $entry net want low high
     if {[info exists riser_x($net)]} continue
@@ -296,12 +272,19 @@ proc fits {intervals from to} {
     }
     return 1
 }
+# gate channels in a fixed order: the clocks next to the gate pads, so no gate pin crosses
+# them, then a static latch net, and on and op side by side, so each sees the same neighbours
+set fixed_slots {
+    b_low {clkb 0 clk 1 out 2 reset_n 2 on 3 op 4 qb 5 set_n 5}
+    b_high {clkb 5 clk 4 out 3 reset_n 3 on 2 op 1 qb 0 set_n 0}
+}
 foreach where {a b_low b_high c} {
     set own [lsearch -all -inline -index 0 $segments $where]
     set ranges {}
     foreach segment $own {
         lassign $segment - net xs
         if {[info exists riser_x($net)]} { lappend xs $riser_x($net) }
+        if {[info exists twin($net)]} { lappend xs $twin($net) }
         lappend ranges [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
     set ends {}
@@ -314,8 +297,14 @@ foreach where {a b_low b_high c} {
         }
         for {set k 0} {$k < [llength $ends]} {incr k} { lappend order $k }
         set slot -1
-        foreach k $order {
-            if {[fits [lindex $ends $k] $from $to]} { set slot $k; break }
+        if {[dict exists $fixed_slots $where $net]} {
+            set slot [dict get $fixed_slots $where $net]
+            while {[llength $ends] <= $slot} { lappend ends {} }
+            if {![fits [lindex $ends $slot] $from $to]} { error "$net does not fit slot $slot of $where" }
+        } else {
+            foreach k $order {
+                if {[fits [lindex $ends $k] $from $to]} { set slot $k; break }
+            }
         }
         if {$slot < 0} { set slot [llength $ends]; lappend ends {} }
         lset ends $slot [concat [lindex $ends $slot] [list [list $from $to]]]
@@ -324,19 +313,30 @@ foreach where {a b_low b_high c} {
         set track([list $where $net]) $track_y
         rect metal2 $from [expr {$track_y - 0.16}] $to [expr {$track_y + 0.16}]
         if {[info exists riser_x($net)]} { via2 $riser_x($net) $track_y; lappend reach($net) $track_y }
+        if {[info exists twin($net)]} { via2 $twin($net) $track_y }
         if {![info exists label_xy($net)]} { set label_xy($net) [list metal2 [expr {($from + $to) / 2.0}] $track_y] }
     }
     if {[llength $ends] > [dict get $capacity $where]} {
         error "channel $where needs [llength $ends] tracks"
     }
 }
+# dp and dn row tracks run the same length over the pair, so each crosses as many strips
+set pair_reach 0
+foreach segment $segments {
+    lassign $segment where net xs
+    if {![string match row:* $where] || $net ni {dp dn}} continue
+    foreach x $xs { set pair_reach [expr {max($pair_reach, abs($x))}] }
+}
 foreach segment $segments {
     lassign $segment where net xs
     if {![string match row:* $where]} continue
     set y [string range $where 4 end]
     if {[info exists riser_x($net)]} { lappend xs $riser_x($net) }
+    if {[info exists twin($net)]} { lappend xs $twin($net) }
+    if {$net in {dp dn}} { lappend xs [expr {-$pair_reach}] $pair_reach }
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.16}]
     if {[info exists riser_x($net)]} { via2 $riser_x($net) $y; lappend reach($net) $y }
+    if {[info exists twin($net)]} { via2 $twin($net) $y }
 }
 
 # metal1 from every channel pin to its track
@@ -352,7 +352,9 @@ foreach net [array names riser_x] {
     set x $riser_x($net)
     set heights $reach($net)
     if {[dict exists $mirrors $net]} { lappend heights {*}$reach([dict get $mirrors $net]) }
-    rect metal3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$heights] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$heights]
+    foreach at [concat $x [expr {[info exists twin($net)] ? $twin($net) : {}}]] {
+        rect metal3 [expr {$at - 0.15}] [tcl::mathfunc::min {*}$heights] [expr {$at + 0.15}] [tcl::mathfunc::max {*}$heights]
+    }
 }
 
 # port labels
