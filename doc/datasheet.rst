@@ -176,11 +176,12 @@ Power-up
 ~~~~~~~~
 
 The channel must be powered up with rx_en low, so the clamp holds lna_in at vin_ref while the bias
-generator starts. Receive must not be entered sooner than 2 us after vdd, vdd5 and iref are up, because the
-gate5 on-level vlim charges from a weak source in that time. A receive entered straight from power-up
-brings the pad to vin_ref only through Rb, and out then takes about 14 us to settle instead of the
-start-up figure in the table (start-up bench with rx_en high from power-up, tt, schematic, run alone with
-``signoff sim`` before the bench was given its present sequence, on the earlier gate driver). The channel
+generator starts. Receive must not be entered sooner than 2 us after vdd, vdd5 and iref are up, while the
+gate5 on-level vlim charges: it is within 1% of its level 1.0 us after the ramp at tt and 0.8 us at ss_hot.
+A receive entered straight from power-up brings the pad to vin_ref only through Rb, and out then takes
+15.0 us to settle instead of the start-up figure in the table. Both figures come from copies of the
+start-up bench run alone with ``signoff sim`` on commit 13b4131 (gate driver schematic, the other blocks
+extracted), one with rx_en high from the ramp and one with vlim saved. The channel
 may also be powered up in standby, as the next sections describe.
 
 Transmit and receive

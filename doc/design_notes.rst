@@ -372,8 +372,11 @@ Standby trickle for vlim
 
 Cut altogether in standby, vlim could not recharge in the 300 ns of a wake, and a single 0.42/20 pfet
 with its gate on vlim drew 1.36 uA in standby (6.8 uW at tt). The model has no bin beyond L = 20, so the
-trickle is three such devices in series, which draw 0.49 uA for 2.46 uW and keep vlim within 2.4 to 7.2 mV
-of its level 300 ns after stby falls (a scratch standby deck of gatedrv and trsw, tt and each corner).
+trickle is three such devices in series, which draw 0.49 uA for 2.46 uW. This note first said that the
+trickle keeps vlim within 2.4 to 7.2 mV of its level; it does not hold vlim there. vlim falls from 2.269 V
+to 1.77 V within about 3.5 us of entering standby and stays there, and is back at 2.269 V about 280 ns
+after stby falls (standby bench at tt, vlim read from its saved nodes, commit 13b4131 with the gate
+driver's ratings repair), so the wake rows still hold.
 
 Reference string too slow for a wake
 ------------------------------------

@@ -3,9 +3,9 @@
 clampreceiver is the receive channel of one element of a 2D CMUT array, a hard macro on SKY130. During
 transmit a 5 V NMOS switch isolates the element pad and a clamp holds the amplifier input at its bias.
 During receive the switch connects the pad to a non-inverting two-stage amplifier with a resistor-loaded
-pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. The amplifier
-core is drawn in Magic, and every figure of the channel is simulated with the core's extracted netlist,
-while the other blocks are still simulated from their schematics. A 5-bit
+pfet_01v8 input pair, which drives the echo into a 10 pF load with 20 dB of gain at 3.5 MHz. Every block
+but the gate driver is drawn in Magic from a script of its own, and every figure of the channel is
+simulated on the extracted netlists of the drawn blocks, with the gate driver from its schematic. A 5-bit
 current-steering DAC, a StrongARM comparator and a successive-approximation search null the amplifier's
 offset once, at production test, and trim_sar loads the stored code at every power-up. The channel
 protects its input in every sequence (receive left on through a pulse, either supply absent), and a
@@ -31,13 +31,15 @@ transistors. doc/datasheet.rst is the channel's datasheet.
 
 | block | file | content |
 |---|---|---|
-| trsw | cells/trsw.sch | series nfet_g5v0d10v5 (60/0.5), minimum clamp with a dummy, input protection by off devices |
-| gatedrv | cells/gatedrv.sch | level shifter, make-before-break clamp and gate5, gate5 driven to vlim (near 2.3 V, two wide g5v0d10v5 diodes) through receive, vdd5-domain pad detector that opens the switch while the pad is high, gate5 pull-down while vdd is absent, standby |
-| lna_core | cells/lna_core.sch, layout/lna_core.tcl | pfet_01v8 pair in four halves of 40/0.5 drawn as a cross-coupled quad, res_high_po loads, nfet_01v8_lvt second stage with a cascoded pfet_01v8_lvt mirror at L = 2, 0.6 pF Miller capacitor with its bottom plate on out |
-| lna | spice/lna.spice | lna_core, Rf/Rg of 10 from 22 units of one poly unit (about 16 kOhm in all), Rb of about 2 MOhm |
-| trimdac | cells/trimdac.sch | 31 pfet_01v8_lvt units of 4.5/5.1 and a half unit biased from vbp, steered to trim_a or trim_b; trimh moves the half unit, half a step |
-| comparator | cells/comparator.sch | StrongARM with a 40/1 nfet_01v8_lvt pair and a NAND latch |
-| biasgen | cells/biasgen.sch | iref mirrors, replica loop that sets the tail (with the trim DAC's share of the load), reference string for vin_ref and out_ref, cascode bias vcas; in standby iref to vss, vbp to vdd, vcas to vss |
+| trsw | cells/trsw.sch, layout/trsw.tcl | series nfet_g5v0d10v5 (60/0.5, six fingers), minimum clamp with a dummy, input protection by off devices |
+| gatedrv | cells/gatedrv.sch | level shifter, make-before-break clamp and gate5, gate5 driven to vlim (near 2.3 V, two wide g5v0d10v5 diodes) through receive, vdd5-domain pad detector that opens the switch while the pad is high, gate5 pull-down while vdd is absent, standby; slowed edges and MOS capacitors keep every device inside its rating |
+| lna_core | cells/lna_core.sch, layout/lna_core.tcl | pfet_01v8 pair in four halves of 40/0.5 drawn as a cross-coupled quad, res_high_po loads between dummies, nfet_01v8_lvt second stage with a cascoded pfet_01v8_lvt mirror at L = 2, 0.6 pF Miller capacitor with its bottom plate on out |
+| lna_feedback | cells/lna_feedback.sch, layout/lna_feedback.tcl | Rf/Rg of 10 from 22 units of res_high_po_2p85 (about 16 kOhm in all), interdigitated with Rg at the centre and dummies at both ends |
+| lna_bias | cells/lna_bias.sch, layout/lna_bias.tcl | Rb of about 2 MOhm, a column of 20 res_high_po_0p35 units |
+| lna | spice/lna.spice | lna_core, lna_feedback and lna_bias |
+| trimdac | cells/trimdac.sch, layout/trimdac.tcl | 31 pfet_01v8_lvt units of 4.5/5.1 and a half unit biased from vbp, binary groups about a common centre, steered to trim_a or trim_b; trimh moves the half unit, half a step |
+| comparator | cells/comparator.sch, layout/comparator.tcl | StrongARM with a 40/1 pfet_01v8_lvt pair and a NAND latch |
+| biasgen | cells/biasgen.sch, layout/biasgen.tcl | iref mirrors, replica loop that sets the tail (with the trim DAC's share of the load), reference string for vin_ref and out_ref, cascode bias vcas, out_ref held by MIM over the devices and a pfet in accumulation; in standby iref to vss, vbp to vdd, vcas to vss |
 | clampreceiver | spice/clampreceiver.spice | the channel |
 | trim_sar | rtl/trim_sar.sv, flow/ | 5-bit search with the half step trimh after it, comparator strobe, done, load of a stored code; laid out by the stock OpenROAD flow on sky130hd |
 | clampreceiver_model | model/clampreceiver.sv | real-number model: switch into the input capacitance, closed loop from the open loop's gain, two poles and the feedback ratio, output limits, seeded input noise, offset |
@@ -59,9 +61,9 @@ transistors. doc/datasheet.rst is the channel's datasheet.
 
 Power up with rx_en low, awake or in standby. Receive must not be entered sooner than 2 us after the
 supplies and iref are up, while the gate5 on-level charges, nor sooner than 500 ns after stby falls. A
-receive entered straight from power-up brings the pad to vin_ref only through Rb, and out then takes about
-14 us to settle (start-up bench with rx_en high from power-up, tt, schematic, run alone with signoff sim
-before the bench was given its present sequence, on the earlier gate driver). After power-up trim_sar
+receive entered straight from power-up brings the pad to vin_ref only through Rb, and out then takes
+15.0 us to settle (a copy of the start-up bench with rx_en high from the ramp, tt, run alone with signoff
+sim on commit 13b4131, gate driver schematic, the other blocks extracted). After power-up trim_sar
 loads the code stored at production test (load, load_code, load_half). Woken 300 ns before a transmit
 pulse, the channel meets the recovery and echo rows, and the datasheet gives the sequences.
 
@@ -179,9 +181,9 @@ offset is at most 0.82 mV at tt, 0.93 mV at ss_cold, 0.74 mV at ff_hot and 0.60 
 ## Use
 
     make demo        # the channel at tt with the element model: figures, and the echo drawn to build/echo.png
-    make test        # what CI runs: every netlist, the layout, signoff run on both configurations, the open items, the measurement tests
+    make test        # what CI runs: every netlist, the layout, signoff run on every configuration, the open items, the measurement tests
     make sim BENCH=pulse CORNER=ss_hot
-    make layout      # lna_core drawn into build/layout/ (.mag and GDS)
+    make layout      # every block drawn into build/layout/ (.mag and GDS) from its script under layout/
     make crossings   # signoff sim of every bench at the crossings that CI leaves out, table in doc/crossings.rst
     make mismatch    # trim and comparator with more samples than CI and the swept-offset bound, table in doc/mismatch.rst
     make logic       # trim_sar's testbench and reset test in Icarus
