@@ -311,6 +311,89 @@ the design, and each row names what covers it.
      - In standby vlim's bias would draw 1.4 uA from vdd5 (6.8 uW), more than half the standby budget, but
        cut altogether it could not recharge in the 300 ns of a wake.
      - moderate
-     - The bias is cut in standby and a trickle of three 0.42/20 pfets in series (about 0.5 uA) keeps vlim
-       within a few millivolts of its level 300 ns after stby falls.
+     - The bias is cut in standby and a trickle of three 0.42/20 pfets in series (about 0.5 uA) holds vlim
+       near 1.77 V, from which it is back at its level about 280 ns after stby falls.
      - rows standby_power_typical, standby_power, wake_recovery (own rows)
+
+Review of the safe sequences, standby and the drawn blocks
+----------------------------------------------------------
+
+The channel with its safe sequences and standby was read again with every device node saved, each device's
+terminal voltages held to its rating, and then with every block but the gate driver drawn and extracted.
+The fixes below are in the design, and each row names what covers it; what is still open stands in
+signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 38
+     - 1.8 V devices beyond 1.98 V on every transmit entry: the clamp's 0.2 ns edge kicked the output of the
+       0.42/2 delay inverter to 2.356 V at ff_cold, and lna_in dipped to -0.127 V as gate5 fell in 0.6 ns,
+       so the clamp and the input protection saw 2.11 V.
+     - moderate
+     - The clamp's edge is slowed to about 2 ns by an RC, the delay chain uses short devices with MOS
+       capacitors, and gate5 falls over 8 to 15 ns through a weak pull-down while the clamp is on.
+     - rows pulse_rating_thin, interlock_rating_thin, standby_rating_thin, wake_rating_thin,
+       supplyloss_rating_thin (own rows, every corner and vdd5 end); gatedrv's row gate5_fall
+   * - 39
+     - g5v0d10v5 gates beyond 5.5 V: the level shifters' released side undershot vss as the other side
+       switched (MLP1 5.975 V on every receive entry, MSP1 5.74 V at standby), pad_low overshot vdd5 at the
+       pad's edge, and MSE saw 5.56 V with the pad at -60 mV after the switch opened.
+     - moderate
+     - A delayed second pull-down holds each level shifter's low side through the edge, thick MOS capacitors
+       load pad_low and pull_gate, and gate5's slower fall leaves the pad near vin_ref.
+     - rows pulse_rating_gate, interlock_rating_gate, standby_rating_gate, wake_rating_gate,
+       supplyloss_rating_gate (own rows)
+   * - 40
+     - In standby the trim DAC's steering nodes (steer0 to steer4, steerh) sit at 0.25 to 0.33 V, held only
+       by leakage, and the open item named only the core's two nodes.
+     - minor
+     - Not tied yet: the open item standby_floating_nodes names them with the core's nodes.
+     - signoff/pending
+   * - 41
+     - The design notes said the standby trickle holds vlim within millivolts, while vlim falls 0.5 V within
+       3.5 us of standby; the datasheet's weak vlim source and 14 us for a receive from power-up came from
+       the earlier gate driver.
+     - minor
+     - Corrected from runs on the repaired gate driver: vlim holds near 1.77 V in standby, is within 1% 1.0 us
+       after the power-up ramp, and a receive from power-up settles in 15.0 us.
+     - standby bench and copies of the start-up bench (tt)
+   * - 42
+     - Drawn, the switch's six fingers are six devices with names of the extraction's choosing, so the noise
+       and model benches lost the switch's own noise term, which they read by the schematic's name.
+     - moderate
+     - The benches write the noise plot and the switch's term is summed over every g5v0d10v5 device of trsw.
+     - rows noise and model_gain; tests/measure.test
+   * - 43
+     - Drawn, trsw ran lna_in's trunk beside clamp_b's, and recovery rose from 4.2 to 9.7 mV at ff_hot; its
+       adjacent pad and lna_in strips couple 6.4 fF, and with vdd absent that edge drives 12.5 uA into the
+       absent rail.
+     - moderate
+     - lna_in's trunk moved away from the clamp's nets (recovery 3.4 mV at ff_hot); the supply-loss current
+       stays open with its attempts.
+     - rows recovery and supply_loss_current; signoff/pending
+   * - 44
+     - Drawn, the nfet-input comparator at ss_cold's out_ref of 0.40 V worked in weak inversion and left
+       2 of 20 samples undecided within the 100 ns strobe.
+     - serious
+     - A pfet_01v8_lvt input pair, drawn with balanced clock and row tracks, decides in 7.2 to 18.8 ns.
+     - comparator's row comparator_decision at each corner's out_ref; row comparator_offset
+   * - 45
+     - biasgen's three decouplers took 13,800 um2 of a 6,000 um2 budget; without the vbp decoupler the bias
+       loop oscillated in the gate-hold bench, which left vbp unloaded.
+     - moderate
+     - vbp and vin_ref need no decoupler with a stiffer string; out_ref holds about 8 pF of MIM over the
+       devices and a pfet in accumulation; the gate-hold bench carries the amplifier and the DAC on vbp.
+     - biasgen's rows tail_current and biasgen_area; rows psrr, gate_hold, comparator_offset
+   * - 46
+     - The core's load row asked for dummies with a generator key that this kit ignores, so the loads had
+       no dummies.
+     - minor
+     - The row is drawn six bodies wide with the outer two on vss.
+     - lna_core's LVS and row core_bandwidth
