@@ -583,3 +583,32 @@ the pair's strips than dn's (14.61 against 14.02 fF). The gate channels now take
 clocks next to the gate pads, and the two row tracks run the same length. As drawn (494.6 um2) it decides
 in 7.2 to 18.8 ns, and the channel's offset sigma is 3.0 mV at ss_cold and tt over 20 samples. Its kickback
 on out_ref is 7.6 to 11.6 mV against 2 to 3.5 mV with the nmos pair (comparator bench).
+
+Gate driver inside its ratings
+------------------------------
+
+The clamp's 0.2 ns edge pushed the outputs of the 0.42/2 delay inverters to 2.356 V at ff_cold through
+their gate-drain capacitance, and gate5 falling in 0.6 ns dumped the switch's gate charge into lna_in
+(-0.127 V, so the clamp and MPP saw 2.11 V) and into the floating pad (-60 mV, so MSE's channel saw 5.56 V).
+An RC after the clamp's gate slows its edge to about 2 ns, the delay chain now uses short devices loaded
+with MOS capacitors many times their gate-drain capacitance, and the gate5 pull-down MPD is 1/1 with an RC
+on its gate, so gate5 falls over 8 to 15 ns with the clamp already on and is down 24.6 to 42.8 ns after
+rx_en falls (gatedrv configuration, row gate5_fall, schematic). The level shifters' released side undershot
+vss through the other side's gate-drain capacitance (MLP1 5.97 V, MSP1 5.74 V); a second pull-down on an
+RC-delayed copy of each input holds it through the edge, and pull_gate carries an 18x5 thick MOS capacitor
+against MPU's coupling when MDG pulls gate5 down. Each item took two to six attempts, each run at ff_cold
+and at the corner it moved to (pulse, interlock, wake and standby benches with their device ratings). The
+delay resistors moved to res_xhigh_po to save area, which the kit's model can take to a false operating
+point; that is still to be undone.
+
+Drawing the gate driver
+-----------------------
+
+The first drawing had four shorts and resistor lengths that failed LVS, because Tcl divided the integer
+lengths of the netlist as integers (73/6 gave 12) and a one-body resistor put both ends' stubs on one
+column; the lengths are now divided in floating point and every resistor has two bodies at least. 5 V
+devices side by side failed hvntm.2 and nwell.8, because the implants and wells grow back about 0.5 um past
+each cell's box in the GDS that signoff judges; they now stand 3.2 um (pfet) or 0.8 um (nfet) apart, with
+3.6 um between 5 V rows. The drawing is clean in both DRC decks and matches in LVS, but at 18,410 um2 it is
+six times its budget and its 1.49 pF of wiring slows gate5's fall to 56 ns at the slow corners against
+41.6 ns on the schematic (gatedrv configuration, ``signoff run``); both stay open.
