@@ -44,14 +44,16 @@ Block diagram
        that holds gate5 low while vdd is absent, and the standby input. gate5 is driven to vlim, set near
        2.3 V by two wide g5v0d10v5 diodes, throughout receive.
    * - lna
-     - lna_core (drawn in Magic, input pair as a cross-coupled quad of four 40/0.5 halves) with Rf and Rg
-       of one poly unit (Rf/Rg of 10) and Rb of about 2 MOhm from lna_in to vin_ref. The Miller capacitor is
+     - lna_core (input pair as a cross-coupled quad of four 40/0.5 halves) with lna_feedback, Rf and Rg of
+       one poly unit (Rf/Rg of 10), and lna_bias, Rb of about 2 MOhm from lna_in to vin_ref, each a leaf
+       cell drawn in Magic. The Miller capacitor is
        cap_mim_m3_1 with its bottom plate on out.
    * - trimdac
      - 31 pfet_01v8_lvt unit sources and a half unit, biased from vbp and steered to trim_a or trim_b. The
        half unit sits on trim_b while trimh is low and on trim_a while it is high, half a code step.
    * - comparator
-     - StrongARM with an nfet_01v8_lvt input pair and a NAND latch that holds through the precharge.
+     - StrongARM with a pfet_01v8_lvt input pair, which decides within the strobe at out_ref of 0.40 V,
+       and a NAND latch that holds through the precharge.
    * - biasgen
      - Mirrors of iref, a replica loop that sets the tail current so that the load drop equals the second
        stage's V_GS, the reference string for vin_ref and out_ref, and the cascode bias vcas. In standby it
@@ -347,17 +349,59 @@ thesis' open line end, so the echo arrives 5.7 us after the pulse.
 Layout
 ------
 
-.. figure:: lna_core.png
+.. figure:: layout.png
 
-   lna_core as drawn by layout/lna_core.tcl on the kit's device generators, with the input pair as a
-   cross-coupled quad, the tail in two rows, the loads, the second stage and its mirror, and the Miller
-   capacitor.
+   Every block as drawn by its script under layout/ on the kit's device generators, side by side: lna_core,
+   biasgen, comparator, gatedrv, lna_bias, lna_feedback, trimdac and trsw.
 
-lna_core is 5800.7 um2. In the CI run on a clean clone of commit 392cd16 it has no error in the kit's KLayout
-deck or Magic's DRC, matches its schematic in LVS, and carries 546 fF of extracted wiring capacitance. Its
-second stage is drawn as MNO, MND, MNO about the diode, and each mirror row has its diode in the middle. Every
-figure of the channel above is simulated on that extraction. The other analog blocks are not drawn yet and
-are simulated from their schematics with estimated wire loads.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - block
+     - area
+     - budget
+     - drawn as
+   * - lna_core
+     - 5,800.7 um2
+     - 6,000 um2
+     - input pair as a cross-coupled quad, loads between dummies, second stage MNO, MND, MNO, mirror rows
+       centred on their diodes
+   * - biasgen
+     - 5,833.5 um2
+     - 6,000 um2
+     - iref mirrors interdigitated with dummies, replica devices as the units they copy, out_ref's MIM over
+       the devices
+   * - trimdac
+     - 2,312.7 um2
+     - 2,500 um2
+     - units in one array with dummies, binary groups about a common centre, switches beside their groups
+   * - lna_feedback
+     - 826.9 um2
+     - 830 um2
+     - 22 units interdigitated, Rg at the centre, dummies at both ends
+   * - lna_bias
+     - 1,485.2 um2
+     - 1,670 um2
+     - a column of 20 units
+   * - comparator
+     - 494.6 um2
+     - 500 um2
+     - interdigitated input pair with dummies, latch mirrored about the tail, clocks balanced on both outputs
+   * - trsw
+     - 476.9 um2
+     - 500 um2
+     - switch in six fingers with lna_in on the inner strips, clamp and dummy as a pair
+   * - gatedrv
+     - 18,410 um2
+     - 3,000 um2
+     - first drawing, rows of one kind with metal3 channels; over its budget and not yet in the channel
+
+Each block has no error in the kit's KLayout deck or Magic's full DRC and matches its schematic in LVS
+(``signoff run`` of its own configuration, clean clone of commit eb67fab, and of commit 13f5bba for
+gatedrv). Every figure of the channel in the table above is simulated on the extractions of every block but
+gatedrv, which is simulated from its schematic; the wire loads between the blocks are estimated, because
+the channel is not yet placed.
 
 Real-number model
 -----------------

@@ -69,93 +69,129 @@ pulse, the channel meets the recovery and echo rows, and the datasheet gives the
 
 ## Results
 
-The amplifier core lna_core is simulated from its extracted layout (capacitance only); the switch, gate
-driver, trim DAC, comparator and bias generator are simulated from their schematics, with junction areas and
-estimated wire loads. signoff labels such runs "on the schematic", because not every block is drawn. All
-figures below come from one `signoff run` of each configuration in the CI check (`.ci/run` with an empty
-HOME on a clean clone of commit 392cd16), whose own tables are build/signoff/NAME/spec/table.md. The worst
-is taken over the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold, with every condition of the rows
-that name one (vdd5, receive delay, lead of rx_en, absent supply, standby at power-up) and every mismatch
-sample of the sampled rows. Rows marked own are the project's, the others are locked.
+Every block but the gate driver is drawn, and the channel simulates the extracted netlists (capacitance
+only) of lna_core, lna_feedback, lna_bias, trsw, trimdac, comparator and biasgen, with gatedrv from its
+schematic with junction areas; signoff labels such runs "on the schematic", because one block is not
+extracted. The wire loads between the blocks stay estimated, because the channel is not yet placed and
+wired. All figures below come from `make test` on a clean clone of commit eb67fab (the channel's rows and
+every block's configuration, run with six simulations at a time while other runs shared the machine); the
+later commits change no simulated circuit of the channel. The worst is taken over the five corners tt,
+ss_cold, ss_hot, ff_hot and ff_cold, with every condition of the rows that name one (vdd5, receive delay,
+lead of rx_en, absent supply, standby at power-up) and every mismatch sample of the sampled rows. Rows
+marked own are the project's, the others are locked; rows marked open stand in signoff/pending with their
+reasons and attempts.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| echo_typical | 19.5 to 20.5 dB | 19.99 dB | tt only | channel |
-| echo | 19 to 21 dB | 19.99 dB | 19.54 dB (ss_hot), 20.18 dB (ff_cold) | channel |
-| noise | 12 nV/rtHz or less | 6.73 | 7.49 (ff_hot) | noise |
-| bandwidth | 7 MHz or more | 22.0 MHz | 17.6 MHz (ss_hot) | ac |
-| phase_margin | 55 degrees or more | 80 | 78 (ff_cold) | loop |
-| psrr | 26 dB or more | 44.9 dB | 42.5 dB (ss_cold) | psrr |
-| offset_trimmed | 2.0 mV or less | 0.90 mV | 1.18 mV (ss_cold) | trim, 10 samples at tt, ss_cold, ff_hot, ff_cold |
-| pulse_input_low | -0.3 V or more | -0.120 V | -0.127 V (ff_cold) | pulse |
-| pulse_input_high | 1.5 V or less | 0.182 V | 0.192 V (ff_cold) | pulse |
-| recovery | 10 mV or less | 2.16 mV | 4.42 mV (ff_hot) | pulse |
-| power | 2.2 mW or less | 2.04 mW | tt only | channel |
-| comparator_offset | sigma 5 mV or less | 1.32 mV | 1.34 mV (ff_hot) | comparator, 20 samples |
-| bias_stability | 45 degrees or more | 81 | 79 (ff_cold) | biasgen |
-| startup | 5 us or less | 2.07 us | 2.08 us (ss_hot) | startup |
-| startup_standby (own) | 5 us or less | 2.16 us | 2.23 us (ss_cold) | startup, powered up in standby |
-| gate_hold (own) | 50 mV or less | 0.009 mV | 0.012 mV (ss_cold) | gatehold |
-| systematic_offset (own) | 3.5 mV or less | 0.10 mV | 0.39 mV (ss_hot) | ac |
-| early_receive_input (own) | 1.5 V or less | 0.178 V | 0.190 V (ff_cold, vdd5 5.5 V) | pulse |
-| interlock_input_low (own) | -0.3 V or more | -0.008 V | -0.011 V (ss_hot) | interlock |
-| interlock_input_high (own) | 1.5 V or less | 1.31 V | 1.34 V (ss_cold, vdd5 5.5 V, lead 0.5 us) | interlock |
-| interlock_recovery (own) | 10 mV or less | 1.93 mV | 3.95 mV (ff_hot) | interlock |
-| supply_loss_input_low (own) | -0.3 V or more | -0.001 V | -0.001 V (ff_cold, vdd absent) | supplyloss |
-| supply_loss_input_high (own) | 1.5 V or less | 0.051 V | 0.057 V (ff_cold, vdd5 absent) | supplyloss |
-| supply_loss_current (own) | 10 uA or less, peak | 5.44 uA | 6.22 uA (ff_cold, vdd absent) | supplyloss |
-| standby_power_typical (own) | 10 uW or less | 2.76 uW | tt only | standby |
-| standby_power (own) | 50 uW or less | 2.76 uW | 6.33 uW (ff_hot) | standby |
-| standby_input_low (own) | -0.3 V or more | -0.133 V | -0.136 V (ff_cold) | standby |
-| standby_input_high (own) | 1.5 V or less | 0.120 V | 0.134 V (ff_cold) | standby |
-| wake_recovery (own) | 10 mV or less | 2.34 mV | 4.60 mV (ff_hot) | wake |
-| wake_echo_typical (own) | 19.5 to 20.5 dB | 19.99 dB | tt only | wake |
-| wake_echo (own) | 19 to 21 dB | 19.99 dB | 19.54 dB (ss_hot), 20.18 dB (ff_cold) | wake |
-| wake_input_low (own) | -0.3 V or more | -0.0001 V | -0.0001 V (ff_hot) | wake |
-| wake_input_high (own) | 1.5 V or less | 0.182 V | 0.191 V (ff_cold) | wake |
-| noise_stretch (stretch) | 8 nV/rtHz or less | 6.73 | 7.49 (ff_hot) | noise |
-| hd3 (stretch) | -40 dBc or less | -59.2 dBc | -48.0 dBc (ss_hot) | hd3 |
-| model_gain | 0.5 dB or less | 0.00005 dB | 0.017 dB (ss_cold) | model |
-| model_gain_level (own) | 19 to 21 dB | 19.98 dB | 19.54 dB (ss_hot), 20.17 dB (ff_cold) | model |
-| logic_bench | 0 failures | 0 | no corner | logic |
-| logic_reset | 0 unknown outputs | 0 | no corner | logic |
-| flow_violations | 0 | 0 | no corner | flow |
-| flow_slack | 0 ns or more | 0.196 ns | hold at the fast corner | flow |
+| echo_typical | 19.5 to 20.5 dB | 19.94 | tt only | channel |
+| echo | 19 to 21 dB | 19.94 | 19.48 (ss_hot) | channel |
+| noise | 12 or less nV/rtHz | 6.84 | 7.646 (ss_hot) | noise |
+| bandwidth | 7 or more MHz | 20.06 | 15.87 (ss_hot) | ac |
+| phase_margin | 55 or more deg | 79.63 | 77.16 (ff_cold) | loop |
+| psrr | 26 or more dB | 44.42 | 42.43 (ss_cold) | psrr |
+| offset_trimmed | 2.0 or less mV | 1.155 | 1.367 (ss_cold sample 10) | trim |
+| pulse_input_low | -0.3 or more V | -0.04813 | -0.06925 (ss_hot rx_delay_ns=100 vdd5=5.5) | pulse |
+| pulse_input_high | 1.5 or less V | 0.1349 | 0.1488 (ff_cold rx_delay_ns=100 vdd5=5.5) | pulse |
+| recovery | 10 or less mV | 1.124 | 3.397 (ff_hot rx_delay_ns=300 vdd5=4.5) | pulse |
+| power | 2.2 or less mW | 1.896 | tt only | channel |
+| comparator_offset | 5 or less mV | 2.979 | 3.671 (ff_hot, sigma of 20 samples) | comparator |
+| bias_stability | 45 or more deg | 67.4 | 62.74 (ff_cold) | biasgen |
+| startup | 5 or less us | 2.068 | 2.094 (ss_hot) | startup |
+| model_gain | 0.5 or less dB | 0.002703 | 0.02315 (ss_cold) | model |
+| logic_bench | 0 or less | 0 | tt only | logic |
+| logic_reset | 0 or less | 0 | tt only | logic |
+| flow_violations | 0 or less | 0 | tt only | flow |
+| flow_slack | 0 or more ns | 0.1957 | tt only | flow |
+| noise_stretch (stretch) | 8 or less nV/rtHz | 6.84 | 7.646 (ss_hot) | noise |
+| hd3 (stretch) | -40 or less dBc | -60.79 | -49.75 (ss_hot) | hd3 |
+| gate_hold (own) | 50 or less mV | 0.006185 | 0.012 (ff_hot) | gatehold |
+| systematic_offset (own) | 3.5 or less mV | 0.4467 | 0.8117 (ss_hot) | ac |
+| early_receive_input (own) | 1.5 or less V | 0.1309 | 0.1458 (ff_cold rx_delay_ns=100 vdd5=5.5) | pulse |
+| model_gain_level (own) | 19 to 21 dB | 19.93 | 19.47 (ss_hot) | model |
+| standby_power_typical (own) | 10 or less uW | 3.091 | tt only | standby |
+| standby_power (own) | 50 or less uW | 3.091 | 6.635 (ff_hot) | standby |
+| standby_input_low (own) | -0.3 or more V | -0.01276 | -0.01917 (ss_hot) | standby |
+| standby_input_high (own) | 1.5 or less V | 0.0904 | 0.1037 (ff_cold) | standby |
+| wake_recovery (own) | 10 or less mV | 0.9886 | 3.302 (ff_hot rx_delay_ns=300 vdd5=4.5) | wake |
+| wake_echo_typical (own) | 19.5 to 20.5 dB | 19.94 | 19.94 (tt rx_delay_ns=100 vdd5=4.5) | wake |
+| wake_echo (own) | 19 to 21 dB | 19.94 | 19.47 (ss_hot rx_delay_ns=300 vdd5=4.5) | wake |
+| wake_input_low (own) | -0.3 or more V | -0.05049 | -0.07002 (ss_hot rx_delay_ns=100 vdd5=5.5) | wake |
+| wake_input_high (own) | 1.5 or less V | 0.1351 | 0.1469 (ff_cold rx_delay_ns=100 vdd5=5.5) | wake |
+| startup_standby (own) | 5 or less us | 2.062 | 2.092 (ss_hot standby=1) | startup |
+| interlock_input_low (own) | -0.3 or more V | -0.04803 | -0.06926 (ss_hot lead_us=5 vdd5=4.5) | interlock |
+| interlock_input_high (own) | 1.5 or less V | 1.36 | 1.394 (ss_cold lead_us=5 vdd5=5.5) | interlock |
+| interlock_recovery (own) | 10 or less mV | 1.007 | 3.087 (ff_hot lead_us=5 vdd5=4.5) | interlock |
+| supply_loss_input_low (own) | -0.3 or more V | -0.07578 | -0.09717 (ff_hot vdd_absent=1) | supplyloss |
+| supply_loss_input_high (own) | 1.5 or less V | 0.2462 | 0.2594 (ff_hot vdd_absent=1) | supplyloss |
+| supply_loss_current (own), open | 10 or less uA | 12.11 | 12.52 (ff_cold vdd_absent=1) | supplyloss |
+| pulse_rating_thin (own), open | 2.0 or less V | 1.848 | 2.021 (ff_hot rx_delay_ns=100 vdd5=4.5) | pulse |
+| pulse_rating_gate (own) | 5.55 or less V | 5.54 | 5.545 (ss_cold rx_delay_ns=100 vdd5=5.5) | pulse |
+| pulse_rating_drain (own) | 10.5 or less V | 7.954 | 7.963 (ss_cold rx_delay_ns=100 vdd5=4.5) | pulse |
+| interlock_rating_thin (own), open | 2.0 or less V | 1.848 | 2.021 (ff_hot lead_us=0.5 vdd5=4.5) | interlock |
+| interlock_rating_gate (own), open | 5.55 or less V | 5.546 | 5.551 (ss_cold lead_us=5 vdd5=5.5) | interlock |
+| interlock_rating_drain (own) | 10.5 or less V | 7.954 | 7.963 (ss_cold lead_us=0.5 vdd5=4.5) | interlock |
+| standby_rating_thin (own) | 2.0 or less V | 1.813 | 1.999 (ff_hot) | standby |
+| standby_rating_gate (own) | 5.55 or less V | 5.038 | 5.542 (ff_hot) | standby |
+| standby_rating_drain (own) | 10.5 or less V | 5.022 | 5.521 (ff_cold) | standby |
+| wake_rating_thin (own), open | 2.0 or less V | 1.851 | 2.022 (ff_hot rx_delay_ns=100 vdd5=4.5) | wake |
+| wake_rating_gate (own) | 5.55 or less V | 5.54 | 5.545 (ss_cold rx_delay_ns=100 vdd5=5.5) | wake |
+| wake_rating_drain (own) | 10.5 or less V | 7.957 | 7.962 (ss_cold rx_delay_ns=100 vdd5=5.5) | wake |
+| supplyloss_rating_thin (own), open | 2.0 or less V | 1.868 | 2.036 (ff_hot vdd_absent=0) | supplyloss |
+| supplyloss_rating_gate (own) | 5.55 or less V | 5.039 | 5.538 (ff_cold vdd_absent=1) | supplyloss |
+| supplyloss_rating_drain (own) | 10.5 or less V | 7.959 | 7.977 (ss_cold vdd_absent=0) | supplyloss |
 
 model_gain and model_gain_level are figures of the real-number model, whose parameters the model bench
-takes at each corner from the extracted core and the other blocks' schematics; model_gain compares the
-model with the channel's transistors in the same bench. The logic rows come from trim_sar's RTL in Icarus,
-and the flow rows from its routed layout, extracted and timed at the slow and fast corners.
+takes at each corner from the same blocks; model_gain compares the model with the channel's transistors in
+the same bench. The logic rows come from trim_sar's RTL in Icarus, and the flow rows from its routed
+layout, extracted and timed at the slow and fast corners.
 
-The drawn core (layout/lna_core.tcl, doc/lna_core.png) is 5800.7 um2 and passes the kit's KLayout deck and
-Magic's full DRC with no error, matches its schematic in LVS, and its own bench gives a -3 dB frequency of
-17.64 MHz at worst (ss_hot) against 7 MHz. That row stays open in signoff/pending until biasgen, trimdac and
-the comparator are drawn, because its bench takes its biases and loads from them and signoff judges a row of
-kind analog on drawn blocks only. The planted faults are caught: Rf and Rg exchanged fails echo_typical, Rg
-of one unit where two belong fails model_gain_level, the last decision of trim_sar kept whatever cmp_out
-says fails logic_bench, the receive gate's third input on the wrong net (the detector then opens the switch
-but neither closes the clamp nor restarts the receive entry) fails interlock_recovery, biasgen's standby
-pull-down on vbp in place of its amplifier's tail fails standby_power_typical, and one diagonal of the input
-quad strapped to the wrong drain fails LVS. The same run ends SIGNOFF PASS for clampreceiver and SIGNOFF
-OPEN for lna_core. signoff/pending also holds one item of the project's own: in standby two inner nodes of
-the core are held only by leakage.
+The rating rows hold every MOS device of the simulated netlist, extracted blocks included, to its rating on
+every edge of the five transient benches: at most 2.0 V between any two terminals of a 1.8 V device, and
+for a g5v0d10v5 device 5.55 V from gate to channel and 10.5 V from drain to source (the 1.98 V and 5.5 V
+ratings with 1% for ringing). Each run names its worst device. The input protection MPP and the clamp MC
+still see 2.02 to 2.04 V for about 0.3 ns at the pad's falling edge at ff_hot and ff_cold, and MLP2 in the
+gate driver 5.5505 V in one interlock case at ss_cold; both are open with their attempts.
 
-The same run printed an offset before trim of -3.8 to 2.4 mV over the samples, a reach of the trim DAC from
-code 16 of at least -12.3 and +11.6 mV at every sampled corner (ff_cold is the narrowest), an input noise of
-8.36 nV/rtHz with the element at the pad in place of the 200 Ohm source (tt), an echo of 20.1 mV peak to
-peak at the pad and 200 mV at out (tt), gate5 at 2.27 V in receive (2.13 to 2.34 V over the corners), a
-bias settling of 0.31 to 0.89 us (startup.bias_settle_us, from the end of the ramp, or from stby falling when
-powered up in standby), and the iref pin at 7.7 to 14.2 mV in standby. The model bench takes the model's
-parameters from block simulations at each corner and prints an echo SNR of 44.5 dB at worst (ss_hot) over a
-train of ten echoes in 1 ms, the 3.5 MHz component of each echo against that of the model's input noise in
-quiet windows. trim_sar passes its own testbench (every code, thresholds between codes, a decision that
-flips near the threshold, the half step after the search, every stored code loaded, a load during a search,
-the handshake, a reset mid-search) and its reset test in Icarus, and the flow routes it with no routing,
-antenna or KLayout DRC violation; its worst slack is 0.196 ns, a hold path at the fast corner.
+Drawn blocks
+------------
 
-With standby the channel averages 0.41 mW at tt when awake for 40 us of every 200 us (a 5 kHz pulse rate),
-computed from the channel's 2.04 mW awake and 2.76 uW in standby in the same run; the datasheet gives the
-standby, wake and power-up sequences.
+| block | area | budget | own row, worst of the five corners | configuration |
+|---|---|---|---|---|
+| lna_core | 5,800.7 um2 | 6,000 um2 | core_bandwidth 15.9 MHz (at least 7), with biasgen, trimdac and comparator drawn | signoff/lna_core.toml |
+| biasgen | 5,833.5 um2 | 6,000 um2 | tail_current 409.9 to 583.7 uA (350 to 680) | signoff/biasgen.toml |
+| trimdac | 2,312.7 um2 | 2,500 um2 | trimdac_reach 27.9 uA (at least 21.5) | signoff/trimdac.toml |
+| lna_feedback | 826.9 um2 | 830 um2 | feedback_ratio 10.0 (9.9 to 10.1) | signoff/lna_feedback.toml |
+| lna_bias | 1,485.2 um2 | 1,670 um2 | bias_resistance 1.506 to 2.152 MOhm | signoff/lna_bias.toml |
+| comparator | 494.6 um2 | 500 um2 | comparator_decision 18.8 ns (at most 20) at each corner's out_ref | signoff/comparator.toml |
+| trsw | 476.9 um2 | 500 um2 | switch_on_resistance 41.6 to 62.1 Ohm (35 to 70) | signoff/trsw.toml |
+| gatedrv | 18,410 um2, open | 3,000 um2 | gate5_fall 56.9 ns at the slow corners as extracted (at most 50), open | signoff/gatedrv.toml |
+
+Each drawn block is clean in the kit's KLayout deck and Magic's full DRC and matches its schematic in LVS;
+each configuration holds its own row and its area at the five corners of the specification
+(signoff/include/corners.toml, equal to the channel's). Without the gate driver the leaves take
+17,230 um2 of the 21,000 um2 budgeted for them; the gate driver's first drawing alone is 18,410 um2, because
+its 127 devices in their rings and its MIM take 3,859 um2 before any wiring, and it stays open.
+doc/layout.png shows every block side by side.
+
+The planted faults are caught: Rf and Rg exchanged in the schematic and the drawing fails echo_typical, Rg
+of one unit where two belong fails model_gain_level, the last decision of trim_sar kept whatever cmp_out says
+fails logic_bench, the receive gate's third input on the wrong net fails interlock_recovery, biasgen's
+standby pull-down on vbp in place of its amplifier's tail (schematic and drawing) fails standby_power_typical,
+one diagonal of the input quad strapped to the wrong drain fails lna_core's LVS, and the outer strip of the
+5 V switch strapped to lna_in fails trsw's LVS.
+
+signoff/pending holds what is open: the gate driver's area, its fall time as extracted and its place in the
+channel, its res_xhigh_po delay resistors, the supply-loss current of the drawn switch (12.5 uA against
+10 uA), the rating rows above, the standby nodes held only by leakage (the core's tail and cascode nodes and
+the trim DAC's steering nodes), and the crossing and mismatch runs, which were not repeated on the drawn
+blocks: doc/crossings.rst and doc/mismatch.rst are still the runs of commit 392cd16, with only lna_core
+drawn.
+
+The same run printed a channel power of 1.90 mW at tt, an offset before trim and a trimmed offset within
+1.37 mV at worst (ss_cold), a comparator offset sigma of 2.75 to 3.67 mV over the corners with the pfet
+input pair, and a gate5 droop of at most 0.012 mV over 5 ms. With standby the channel averages 0.38 mW at
+tt when awake for 40 us of every 200 us (a 5 kHz pulse rate), computed from the 1.90 mW awake and 3.09 uW in
+standby of the same run; the datasheet gives the standby, wake and power-up sequences.
 
 doc/datasheet.rst is the datasheet. Its table of characteristics is generated from this run by
 `make datasheet`, which also draws the gain, noise, echo and trim plots in doc/ from its own `signoff sim`
