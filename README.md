@@ -198,7 +198,7 @@ doc/datasheet.rst is the datasheet. Its table of characteristics is generated fr
 runs (each plot names its run). `make model-records` ran the long records on the model at tt (doc/model.rst,
 which names its run).
 
-Outside CI, `make crossings` ran every bench with a corner at the six crossings of process, supply,
+Before the blocks were drawn, and not repeated since (signoff/pending), `make crossings` ran every bench with a corner at the six crossings of process, supply,
 temperature and poly that the five corners leave out, besides those five, and sampled the comparator at
 each crossing (doc/crossings.rst, run on a clean clone of commit 392cd16, signoff sim exit status 0 for both
 runs). Every binding row is met there. The least margins are interlock_input_high at 1.37 V (fs, vdd5
@@ -206,7 +206,7 @@ runs). Every binding row is met there. The least margins are interlock_input_hig
 poly), supply_loss_current at 7.88 uA (the same crossing, vdd absent) and the echo at 19.54 dB (ss_hot);
 offset_trimmed_crossings is 0.69 mV at worst.
 
-`make mismatch` on the same commit (doc/mismatch.rst, exit status 0 for every run) ran the trim bench with
+`make mismatch` on the same commit, also before the blocks were drawn (doc/mismatch.rst, exit status 0 for every run) ran the trim bench with
 50 samples at tt, 20 at ss_cold and 10 each at ff_hot and ff_cold, and the comparator with 100 samples at
 tt. The trimmed offset is at most 0.98 mV at tt, 1.18 mV at ss_cold, 0.84 mV at ff_hot and 0.69 mV at
 ff_cold, the offset before trim spans -6.2 to 3.7 mV, the trim DAC reaches at least 11.6 mV each way from
@@ -252,13 +252,15 @@ flow about 90 s on two cores. These are records of one run, not timed tests.
 
 ## Files
 
-cells/ holds the leaf schematics and symbols, spice/ the levels above them, layout/ the Magic script of
-lna_core and its picture's generator, benches/ the decks, the element and pulser models and the
-measurement code (measure.tcl, trim.tcl, crossings.tcl, model.tcl, logic.tcl), the model bench's decks
+cells/ holds the leaf schematics and symbols, spice/ the levels above them, layout/ one Magic script a
+block, the drawing procedures they share (draw.tcl) and the picture's generator, benches/ the decks, the
+element and pulser models and the measurement code (measure.tcl, ratings.tcl, trim.tcl, crossings.tcl,
+model.tcl, logic.tcl), the model bench's decks
 (model_loop.sp, model_channel.sp, model_element.sp), the crossing and mismatch configurations and
 trim_sar's testbenches (benches/logic/), rtl/ the search logic, flow/ its OpenROAD configuration, constraints and script, model/
-the real-number model and its driver, signoff/ the two configurations, the copies of the locked limits and
-the pending list, doc/ the datasheet and its generator, the design review, the design notes, the model
+the real-number model and its driver, signoff/ the channel's configuration and one for each
+drawn block, the five corners that the blocks' configurations include (signoff/include/corners.toml), the
+copies of the locked limits and the pending list, doc/ the datasheet and its generator, the design review, the design notes, the model
 records, the crossing and mismatch tables and the pictures, and tests/ the measurement tests, their cases
 and the planted faults.
 
