@@ -310,24 +310,7 @@ foreach {name net x y} [list CORF1 out_ref $left_x $upper_y CVC vcas $left_x $lo
 }
 
 # trunks and port labels
-foreach net $trunks {
-    set low [tcl::mathfunc::min {*}$reach($net)]
-    set high [tcl::mathfunc::max {*}$reach($net)]
-    set x [trunk_x $net]
-    rect metal3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
-    set label_at($net) [list $x $high]
-}
-set index 0
-foreach net $trunks {
-    lassign $label_at($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net center metal3
-}
-foreach net $ports {
-    lassign $label_at($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    port make [incr index]
-}
+trunks_and_ports
 
 finish
 quit -noprompt

@@ -1,5 +1,5 @@
 # drawing procedures shared by the layout scripts, coordinates in um on the 5 nm grid;
-# a script sets its cell with begin, defines track for mos_row, and ends with finish
+# a script sets its cell with begin, and ends with finish
 proc um {value} { format %.3fum [expr {round($value * 200) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -130,6 +130,44 @@ proc mos_row {type y w l devices nets} {
 
 proc row_half_height {type w l} {
     half_height [device $type w $w l $l nf 1 guard 1 topc 1 botc 1]
+}
+
+# metal3 trunks at trunk_left plus trunk_pitch for each place in the list trunks
+proc trunk_x {net} {
+    global trunks trunk_pitch trunk_left
+    expr {$trunk_left + [lsearch $trunks $net] * $trunk_pitch}
+}
+
+# a metal2 track from x_left to its net's trunk, with the via onto it
+proc track {net y x_left} {
+    global reach
+    set x [trunk_x $net]
+    rect metal2 $x_left [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+    via2 $x $y
+    lappend reach($net) $y
+}
+
+# each trunk over the span of its tracks and labelled at its top, then the ports in the order of ports
+proc trunks_and_ports {} {
+    global trunks ports reach
+    foreach net $trunks {
+        set low [tcl::mathfunc::min {*}$reach($net)]
+        set high [tcl::mathfunc::max {*}$reach($net)]
+        set x [trunk_x $net]
+        rect metal3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+        set label_at($net) [list $x $high]
+    }
+    set index 0
+    foreach net $trunks {
+        lassign $label_at($net) x y
+        box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $net center metal3
+    }
+    foreach net $ports {
+        lassign $label_at($net) x y
+        box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        port make [incr index]
+    }
 }
 
 # drc count, device cells into their own folder, then the .mag and the gds

@@ -15,24 +15,11 @@ set miller 17.3
 set trunks {out trim_b trim_a tail inp inn cascode mirror vbp vcas vdd vss}
 set ports {inp inn out vbp vcas trim_a trim_b vdd vss}
 set gap 2.5
+set trunk_left 1.5
 set trunk_pitch 1.2
 
 source [file join [file dirname [info script]] draw.tcl]
 begin lna_core
-
-proc trunk_x {net} {
-    global trunks trunk_pitch
-    expr {1.5 + [lsearch $trunks $net] * $trunk_pitch}
-}
-
-# a metal2 track from x_left into the channel, dropped onto its net's trunk
-proc track {net y x_left} {
-    global reach
-    set x [trunk_x $net]
-    rect metal2 $x_left [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
-    via2 $x $y
-    lappend reach($net) $y
-}
 
 set y 0
 
@@ -176,24 +163,7 @@ dict with mirror {
 }
 
 # trunks and port labels
-foreach net $trunks {
-    set low [tcl::mathfunc::min {*}$reach($net)]
-    set high [tcl::mathfunc::max {*}$reach($net)]
-    set x [trunk_x $net]
-    rect metal3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
-    set label_at($net) [list $x $high]
-}
-set index 0
-foreach net $trunks {
-    lassign $label_at($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net center metal3
-}
-foreach net $ports {
-    lassign $label_at($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    port make [incr index]
-}
+trunks_and_ports
 
 finish
 quit -noprompt

@@ -20,6 +20,7 @@ set offsets {-1.8 -0.9 0 0.9 1.8}
 
 # metal3 trunks right of the array, vdd nearest the switches
 set trunks {vbp_dac steer4 steer3 steer2 steer1 steer0 steerh vdd}
+set trunk_left 1.0
 set trunk_pitch 0.9
 set bits {4 3 2 1 0 h}
 set band_pitch 3.4
@@ -27,19 +28,6 @@ set ports {trim4 trim3 trim2 trim1 trim0 trimh vbp_dac trim_a trim_b vdd vss}
 
 source [file join [file dirname [info script]] draw.tcl]
 begin trimdac
-
-proc trunk_x {net} {
-    global trunks trunk_pitch
-    expr {1.0 + [lsearch $trunks $net] * $trunk_pitch}
-}
-
-proc track {net y x_left} {
-    global reach
-    set x [trunk_x $net]
-    rect metal2 $x_left [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
-    via2 $x $y
-    lappend reach($net) $y
-}
 
 proc label_at {net layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]

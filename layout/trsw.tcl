@@ -17,19 +17,6 @@ set trunk_pitch 1.2
 source [file join [file dirname [info script]] draw.tcl]
 begin trsw
 
-proc trunk_x {net} {
-    global trunks trunk_pitch trunk_left
-    expr {$trunk_left + [lsearch $trunks $net] * $trunk_pitch}
-}
-
-proc track {net y x_left} {
-    global reach
-    set x [trunk_x $net]
-    rect metal2 $x_left [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
-    via2 $x $y
-    lappend reach($net) $y
-}
-
 # series switch: pad on the outer and every second strip, lna_in on the three inner ones
 dict with switch {
     set cell [device nfet_g5v0d10v5 w $w l $l nf $nf guard 1 topc 1 botc 1 viagb 100]
