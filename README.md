@@ -234,10 +234,15 @@ swept-offset and reach rows; they are kept out of signoff/ because CI runs every
 They run two simulations at a time, or JOBS of them, copy signoff's own table of each run into doc/, and
 end with a failure when signoff sim reports a missed row or a failed run.
 
-A whole CI run took 23 min 40 s of wall time on 8 cores alone (clean clone of commit 392cd16), of which
-the channel's rows took 16 min 17 s and its planted faults 7 min 2 s. The longest bench is trim, about
-90 core seconds for each of its 40 samples; the model bench takes about 1 to 1.5 minutes a corner and the
-flow about 90 s on two cores. These are records of one run, not timed tests.
+No whole CI run on the drawn blocks was timed on 8 cores alone in this release. The clean-clone `make
+test` of commit eb67fab ran the blocks' configurations in about 12 minutes and the channel's rows in 67
+minutes of wall time, while other runs shared the machine; a `.ci/run` on a clean clone of commit 13f5bba
+was stopped after 22 minutes, because one gate_level run of the gatedrv configuration crawled on the false
+operating point of res_xhigh_po (that bench is now limited to 5 minutes a run). On the drawn blocks the
+trim bench takes about 200 core seconds a sample (40 samples), the comparator bench about 80 core seconds
+a sample (100 samples) and each gate_level run about 100 s, so CI is expected to take longer than its
+30 minute aim; this is not yet measured. Before the blocks were drawn, a whole CI run took 23 min 40 s on
+8 cores alone (clean clone of commit 392cd16). These are records of runs, not timed tests.
 
 ## Tools
 
