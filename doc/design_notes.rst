@@ -612,3 +612,20 @@ each cell's box in the GDS that signoff judges; they now stand 3.2 um (pfet) or 
 3.6 um between 5 V rows. The drawing is clean in both DRC decks and matches in LVS, but at 18,410 um2 it is
 six times its budget and its 1.49 pF of wiring slows gate5's fall to 56 ns at the slow corners against
 41.6 ns on the schematic (gatedrv configuration, ``signoff run``); both stay open.
+
+Switch noise once drawn
+-----------------------
+
+With trsw extracted, the noise and model benches stopped with "no such vector": they read the switch's own
+noise term by its schematic name, and the drawing extracts the switch as six fingers named by the
+extraction. The benches now write the noise plot and the measurement sums the terms of every g5v0d10v5
+device of trsw (clean-clone run of commit eb67fab, rows noise and model_gain; tests/measure.test).
+
+Supply-loss current on the drawn switch
+---------------------------------------
+
+With trsw drawn, the current into the absent vdd rail rose from 6.2 to 14.3 uA at ff_cold (supplyloss
+bench). The switch's adjacent pad and lna_in strips couple about 7 fF, and with vdd absent lna_in's own
+capacitance goes mostly to the vdd rail, so the pad's edges drive their current there. Narrowing the pad
+fingers to the via column brought the coupling to 6.4 fF and the current to 12.5 uA, still over the 10 uA
+row, which stays open.
