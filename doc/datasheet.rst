@@ -207,10 +207,10 @@ with rx_en high is covered by the rows interlock_input_low, interlock_input_high
 a receive enabled 50 ns before the pulse ends by early_receive_input.
 
 With vdd absent and vdd5 up, a pull-down in the vdd5 domain holds gate5 low, and with vdd5 absent receive
-is held off with the clamp on, so the switch stays open with either supply absent. An 8 V pulse then moves
-lna_in by less than 60 mV and drives at most 6.2 uA into the absent rail (CI run on a clean clone of
-commit 392cd16) (rows supply_loss_input_low,
-supply_loss_input_high and supply_loss_current).
+is held off with the clamp on, so the switch stays open with either supply absent. An 8 V pulse then keeps
+lna_in within -0.10 to 0.26 V and drives up to 12.5 uA into the absent rail, against 10 uA, an open item
+(rows supply_loss_input_low, supply_loss_input_high and supply_loss_current; supplyloss bench in make test
+on a clean clone of commit eb67fab, every block but gatedrv extracted).
 
 Standby and wake
 ~~~~~~~~~~~~~~~~
@@ -257,13 +257,13 @@ clean clone of commit 392cd16, lna_core extracted, the other blocks schematic). 
 also be powered up in standby, and receive must then not be entered sooner than 2 us after the supplies
 and iref are up, nor sooner than 500 ns after stby falls (row startup_standby).
 
-In standby the channel draws 2.76 uW from vdd and vdd5 at tt and 6.33 uW at worst (ff_hot), and awake it
-draws 2.04 mW at tt (standby and channel benches in the CI run on a clean clone of commit 392cd16; the
-standby figure leaves out iref, which the bias generator sinks to vss with the pin at 7.7 to 14.2 mV, so the
-chip's reference must be gated as well to save it). A channel awake for 40 us of every 200 us (a 5 kHz pulse
-rate) and in standby for the rest then averages 0.2 x 2.04 mW + 0.8 x 2.76 uW = 0.41 mW at tt, a figure
-computed from those two measurements and not simulated as a whole, so a thousand channels need 0.41 W
-instead of 2.04 W.
+In standby the channel draws 3.091 uW from vdd and vdd5 at tt and 6.635 uW at worst (ff_hot), and awake
+it draws 1.896 mW at tt (standby and channel benches in make test on a clean clone of commit eb67fab, every
+block but gatedrv extracted; the standby figure leaves out iref, which the bias generator sinks to vss, so
+the chip's reference must be gated as well to save it). A channel awake for 40 us of every 200 us (a 5 kHz
+pulse rate) and in standby for the rest then averages 0.2 x 1.896 mW + 0.8 x 3.091 uW = 0.38 mW at tt, a
+figure computed from those two measurements and not simulated as a whole, so a thousand channels need
+0.38 W instead of 1.90 W.
 
 Trim
 ~~~~
@@ -303,10 +303,10 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from a simulation, never from silicon. Rows of the analog blocks are simulated on the
-extracted lna_core (capacitance only) with the other blocks from their schematics, with junction areas and
-estimated wire loads. signoff labels such runs "on the schematic" because not every block is drawn, and
-the source column says which cells were extracted. Input noise is a ``.noise`` estimate. The model's rows
-come from the real-number model.
+extracted netlists (capacitance only) of every block but gatedrv, which stays on its schematic with junction
+areas, with estimated wire loads between the blocks. signoff labels such runs "on the schematic" because
+not every block is drawn, and the source column says which cells were extracted. Input noise is a
+``.noise`` estimate. The model's rows come from the real-number model.
 
 .. include:: characteristics.rst
 
